@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, convert at typical, test and sign off sar10
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+export TERM   ?= xterm
+# one thread a ngspice run: the runs themselves go in parallel
+export OMP_NUM_THREADS := 1
+
+.PHONY: all build logic convert test pytest signoff clean
+
+# default: build, then convert eight inputs at typical
+all: convert
+
+build: logic
+
+# conversion control onto kit cells
+logic: build/sar10_ctrl.spice
+
+build/sar10_ctrl.json: rtl/sar10_ctrl.sv rtl/synth.tcl
+	@mkdir -p build
+	yosys -q -l build/sar10_ctrl.yosys.log -c rtl/synth.tcl
+
+build/sar10_ctrl.spice: build/sar10_ctrl.json rtl/to_spice.py
+	$(PYTHON) rtl/to_spice.py $< rtl/sar10_ctrl.sv $@
+
+# one conversion run at typical
+convert: build
+	signoff sim signoff/sar10.toml convert --corner tt -j $(JOBS)
+
+# checks
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+sar10 convert: eight held inputs from 2 to 98 % of 1.0 V
+* ------------------------------------------------------------------------------
+* convert.sp  whole converter from sleep, nine conversions
+* ------------------------------------------------------------------------------
+* The first conversion follows the wake; the next eight take the inputs below,
+* each changed in the middle of the previous conversion.
+
+.include pins.sp
+
+.param tpd = 0.5u
+
+* power-down released at tpd, enable high from power-up
+Vpd  pd  0 pwl(0 0 {tpow} {vdd} {tpd} {vdd} {tpd+1n} 0)
+Ven  en  0 pwl(0 0 {tpow} {vdd})
+
+* inputs: 0.02 (twice), 0.157, 0.294, 0.431, 0.569, 0.706, 0.843, 0.98 V
+Vvin vins 0 pwl(0 0.02
++ 19.167u 0.02  19.168u 0.157  29.167u 0.157 29.168u 0.294
++ 39.167u 0.294 39.168u 0.431  49.167u 0.431 49.168u 0.569
++ 59.167u 0.569 59.168u 0.706  69.167u 0.706 69.168u 0.843
++ 79.167u 0.843 79.168u 0.98)
+
+.tran 10n 95u 0 5n uic
+
+.control
+run
+let zero = v(xdut.zero)
+let vdac = v(xdut.vdac)
+let top  = v(xdut.top)
+let topr = v(xdut.topr)
+let vrp  = v(xdut.vrp)
+let vcm  = v(xdut.vcm)
+let q    = v(xdut.q)
+let b9   = v(xdut.b9)
+let b8   = v(xdut.b8)
+let b7   = v(xdut.b7)
+let vddsw = v(xdut.vdd_sw)
+linearize vin zero eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac top topr vrp vcm q b9 b8 b7 clk pd vddsw
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vin zero eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac top topr vrp vcm q b9 b8 b7 clk pd vddsw
+quit
+.endc
+
+.end

@@ -1,0 +1,29 @@
+sar10 wake: power-down released with enable high, input 0.95 V
+* ------------------------------------------------------------------------------
+* wake.sp  whole converter from sleep, first valid sample
+* ------------------------------------------------------------------------------
+.include pins.sp
+
+.param tpd = 0.5u
+
+Vpd  pd   0 pwl(0 0 {tpow} {vdd} {tpd} {vdd} {tpd+1n} 0)
+Ven  en   0 pwl(0 0 {tpow} {vdd})
+Vvin vins 0 0.95
+
+.tran 10n 45u 0 5n uic
+
+.control
+run
+let zero = v(xdut.zero)
+let vrp  = v(xdut.vrp)
+let vcm  = v(xdut.vcm)
+let vddsw = v(xdut.vdd_sw)
+let rstn = v(xdut.rst_n)
+linearize vin zero eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pd vrp vcm vddsw rstn
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat vin zero eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pd vrp vcm vddsw rstn
+quit
+.endc
+
+.end

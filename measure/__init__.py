@@ -1,0 +1,1 @@
+"""Measurement code of the sar10 benches: waveforms, conversions, line fit, leakage."""

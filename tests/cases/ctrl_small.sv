@@ -1,0 +1,6 @@
+module sar10_ctrl (
+    input  logic       clk,
+    input  logic       a,
+    output logic [1:0] y
+);
+endmodule
