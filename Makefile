@@ -2,7 +2,7 @@
 # Makefile  build, convert at typical, test and sign off sar10
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
-JOBS    ?= $(shell nproc)
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
