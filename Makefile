@@ -10,12 +10,12 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic convert test pytest signoff clean
+.PHONY: all build logic layout convert test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
 
-build: logic
+build: logic layout
 
 # conversion control onto kit cells
 logic: build/sar10_ctrl.spice
@@ -26,6 +26,18 @@ build/sar10_ctrl.json: rtl/sar10_ctrl.sv rtl/synth.tcl
 
 build/sar10_ctrl.spice: build/sar10_ctrl.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< rtl/sar10_ctrl.sv $@
+
+# drawn blocks: one Magic Tcl script a cell, GDS into build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written: $@" >&2; tail -20 build/gds/$*.magic.log; exit 1; }
 
 # one conversion run at typical
 convert: build
