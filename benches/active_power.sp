@@ -15,6 +15,10 @@ Vpd  pd   0 pwl(0 0 {tpow} {vdd} {tpd} {vdd} {tpd+1n} 0)
 Ven  en   0 pwl(0 0 {tpow} {vdd})
 Vvin vins 0 0.43
 
+* only the pins' voltages and currents
+.save v(vdd) v(ibias) v(clk) v(vin) v(vref) v(pd) v(en)
+.save i(Vvdd) i(Viib) i(Viclk) i(Vivin) i(Vref) i(Vpd) i(Ven)
+
 .tran 10n 35u 0 5n uic
 
 .meas tran p_vdd   avg par('-v(vdd)*i(Vvdd)')   from={t1} to={t2}

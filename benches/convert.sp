@@ -20,6 +20,11 @@ Vvin vins 0 pwl(0 0.02
 + 59.167u 0.569 59.168u 0.706  69.167u 0.706 69.168u 0.843
 + 79.167u 0.843 79.168u 0.98)
 
+* only what the post-processing reads
+.save v(vin) v(clk) v(pd) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(xdut.zero) v(xdut.vdac) v(xdut.top) v(xdut.topr) v(xdut.vrp) v(xdut.vcm)
+.save v(xdut.q) v(xdut.b9) v(xdut.b8) v(xdut.b7) v(xdut.vdd_sw)
+
 .tran 10n 95u 0 5n uic
 
 .control

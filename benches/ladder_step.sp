@@ -7,7 +7,7 @@ ladder_step: sar10_dac codes 0, 511, 512, 1023, each after a ladder reset
 * just before the bits return to 0. The reset lasts six time constants of the
 * top node's 1 MOhm hold, so that each code starts from the same state.
 
-.param dcomp = 0                        $ shifts every compensation (design review record)
+
 .param trise = 20n                      $ rst rises, bits already 0
 .param tfall = 24u                      $ rst falls
 .param tcode = {tfall+417n}             $ code applied
@@ -50,7 +50,7 @@ rb1    lows  b1  1k
 rb0    lows  b0  1k
 
 * device under test
-xdac   b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd 0 sar10_dac dcomp={dcomp}
+xdac   b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd 0 sar10_dac
 
 * sampler load: Cc from vdac to top, Ch from top to vss, comparator input
 xcc0   top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -64,6 +64,7 @@ xcc7   top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc8   top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc9   top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc10  top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc11  top vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch0   top 0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch1   top 0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch2   top 0    sky130_fd_pr__cap_mim_m3_1 w=10 l=10

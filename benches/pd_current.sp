@@ -11,6 +11,9 @@ Vpd  pd   0 pwl(0 0 {tpow} {vdd})
 Ven  en   0 pwl(0 0 {tpow} {vdd})
 Vvin vins 0 pwl(0 0 4.5u 0 4.501u 0.5 8.6u 0.5 8.601u 1.0)
 
+* only the pins' currents and the switched rail
+.save v(xdut.vdd_sw) i(Vvdd) i(Viib) i(Viclk) i(Vivin) i(Vref) i(Vpd) i(Ven)
+
 .tran 10n 12.6u 0 5n uic
 
 * vin at 0 V

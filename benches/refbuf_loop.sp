@@ -21,6 +21,7 @@ xcc7    top  vdac  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc8    top  vdac  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc9    top  vdac  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcc10   top  vdac  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc11   top  vdac  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch0    top  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch1    top  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xch2    top  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10

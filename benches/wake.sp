@@ -10,6 +10,10 @@ Vpd  pd   0 pwl(0 0 {tpow} {vdd} {tpd} {vdd} {tpd+1n} 0)
 Ven  en   0 pwl(0 0 {tpow} {vdd})
 Vvin vins 0 0.95
 
+* only what the post-processing reads
+.save v(vin) v(pd) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(xdut.zero) v(xdut.vrp) v(xdut.vcm) v(xdut.vdd_sw) v(xdut.rst_n)
+
 .tran 10n 45u 0 5n uic
 
 .control

@@ -4,17 +4,24 @@
 # ------------------------------------------------------------------------------
 """Types out cells/sar10_dac.spice: run from the project root or from cells/.
 
-Layout rule for the bridge parasitics. Over bare substrate the bottom-plate
-parasitic is metal 3 to ground, a layer pair that cannot form a capacitor between
-two ladder nodes, so no compensation could track it. A grounded metal-2 shield is
-therefore placed under every bridge's bottom plates and counted in the plate
-parasitic, and each compensation is drawn from the same metal-3 over metal-2 pair,
-so that both move with the same oxide. The plate figures below are the schematic
-estimates until the ladder is drawn; the extracted ladder_step is then run with the
-wire capacitance varied separately for each layer pair.
+Bridge parasitics and the split shield. Every bridge has its bottom plates on its
+upper node, and a metal-2 shield lies under those plates. The shield under the
+plates on node k is split: the fraction z_k / z_9 of its area is tied to vdac and
+the rest to vss, where z_k = 2^k / a_k is the ideal ladder's gain from node k to
+vdac. For any bit at or below k, the vdac part then moves with node k exactly, so
+the metal-3 to metal-2 capacitance under the plates draws no charge from the
+ladder and the bit weights stay binary. Parasitic and correction are the same
+metal-3 over metal-2 layer pair, so they track in every extraction; the shield's
+own capacitance to the substrate lands on vdac and vss, where it costs only gain.
+
+ESTIMATES = True types the shield and plate capacitances as estimated wire loads,
+for the schematic before layout. The drawn ladder's netlist has none (LVS refuses
+ideal elements); its shield then comes from extraction.
 """
 
 from pathlib import Path
+
+ESTIMATES = True
 
 # ladder, in units
 SHUNT = [2, 2, 2, 2, 2, 2, 3, 4, 6, 8]
@@ -23,113 +30,139 @@ BRIDGE = [2 * SHUNT[k] * SHUNT[k + 1] // (2 * SHUNT[k] - SHUNT[k + 1]) for k in 
 
 # unit capacitor, drawn 23 um x 23 um
 UNIT_UM = 23
-UNIT_F = 2.0e-15 * (UNIT_UM + 0.15) ** 2          # kit typical: 2 fF/um2 on the drawn size plus 0.15 um
-PLATE_AREA_F = 12.4e-18                            # bottom plate over substrate, per um2
-PLATE_EDGE_F = 41e-18                              # bottom plate fringe, per um
-PLATE_F = PLATE_AREA_F * UNIT_UM ** 2 + PLATE_EDGE_F * 4 * UNIT_UM
-RESET_DRAIN_F = 0.8e-15                            # off reset switch, 0.7 to 1.1 fF over 0..1 V
+UNIT_AREA = UNIT_UM ** 2
+UNIT_EDGE = 4 * UNIT_UM
 
-# drivers, per unit of shunt
-DRIVER_P_UM = 20.0
-DRIVER_N_UM = 0.5
-GATE_P_UM = 0.5
-GATE_N_UM = 0.25
+# Magic tech file capacitances, per um2 and per um of edge
+M3_M2_F = 86.19e-18 * UNIT_AREA + 69.85e-18 * UNIT_EDGE     # plate over its shield
+M3_SUB_F = 12.37e-18 * UNIT_AREA + 40.99e-18 * UNIT_EDGE    # plate over substrate
+M2_SUB_F = 17.5e-18 * UNIT_AREA + 37.76e-18 * UNIT_EDGE     # shield to substrate
+RESET_DRAIN_F = 0.8e-15                                      # off reset switch, 0.7 to 1.1 fF
+
+NODES = [f"n{k}" for k in range(9)] + ["vdac"]
+
+# drivers, widths per unit of shunt (um)
+UP_P_UM = 12.0
+UP_N_UM = 4.0
+DOWN_N_UM = 1.0
+DOWN_P_UM = 0.5
+GATE_P_UM = 1.0
+GATE_N_UM = 0.5
+LOGIC_P_UM = 1.0
+LOGIC_N_UM = 0.5
 RESET_UM = 1.0
 RESET_L_UM = 0.5
 DIFFUSION_UM = 0.29
 
-NODES = [f"n{k}" for k in range(9)] + ["vdac"]
 
-
-def node_parasitic():
-    """Bottom plate of bridge k sits on node k+1; a reset drain on every node."""
-    plate = [RESET_DRAIN_F] * 10
-    for k, units in enumerate(BRIDGE):
-        plate[k + 1] += units * PLATE_F
-    return plate
-
-
-def compensation(plate):
-    """Extra capacitance across each bridge that keeps the bit weights binary.
-
-    With vdac's row of the inverse nodal matrix z_j proportional to 2^j / a_j,
-    node j's equation fixes bridge j from bridge j-1, so every bridge is solved
-    in turn. The result is linear in the plate capacitances alone, so it holds
-    at every MIM corner when it is drawn from the same layers as the plates.
-    """
-    z = [2 ** j / SHUNT[j] for j in range(10)]
-    total = [0.0] * 9
-    total[0] = (TERMINATION * UNIT_F + SHUNT[0] * UNIT_F + plate[0]) * z[0] / (z[1] - z[0])
-    for j in range(1, 9):
-        total[j] = ((SHUNT[j] * UNIT_F + total[j - 1] + plate[j]) * z[j]
-                    - total[j - 1] * z[j - 1]) / (z[j + 1] - z[j])
-    return [total[k] - BRIDGE[k] * UNIT_F for k in range(9)]
+def shield_to_vdac(node):
+    """Share of the shield under node k's plates that is tied to vdac."""
+    gain = [2 ** k / SHUNT[k] for k in range(10)]
+    return gain[node] / gain[9]
 
 
 def mos(name, drain, gate, source, body, model, width, length, reason):
     area = DIFFUSION_UM * width
     perimeter = 2 * (width + DIFFUSION_UM)
-    return (f"{name:<8}{drain:<8}{gate:<7}{source:<6}{body:<6}sky130_fd_pr__{model} "
+    return (f"{name:<9}{drain:<8}{gate:<7}{source:<7}{body:<6}sky130_fd_pr__{model} "
             f"w={width:<5g} l={length:<4g} ad={area:<6.4g} as={area:<6.4g} "
             f"pd={perimeter:<6.4g} ps={perimeter:<6.4g} ; {reason}")
 
 
 def cap(name, top, bottom, reason):
-    return (f"{name:<8}{top:<8}{bottom:<8}sky130_fd_pr__cap_mim_m3_1 "
+    return (f"{name:<9}{top:<8}{bottom:<8}sky130_fd_pr__cap_mim_m3_1 "
             f"w={UNIT_UM} l={UNIT_UM}  ; {reason}")
 
 
-def femto(value):
-    return f"{value * 1e15:.2f}f"
+def load(name, node_a, node_b, value, reason):
+    return f"{name:<9}{node_a:<8}{node_b:<8}{value * 1e15:.2f}f    ; estimated wire load: {reason}"
+
+
+def inverter(name, out, inp, width_p, width_n, reason):
+    return [mos(f"{name}p", out, inp, "vdd", "vdd", "pfet_01v8", width_p, 0.15, reason),
+            mos(f"{name}n", out, inp, "vss", "vss", "nfet_01v8", width_n, 0.15, reason)]
+
+
+def nor2(name, out, in_a, in_b, reason):
+    mid = f"{name}m"
+    return [mos(f"{name}pa", mid, in_a, "vdd", "vdd", "pfet_01v8", 2 * LOGIC_P_UM, 0.15, reason),
+            mos(f"{name}pb", out, in_b, mid, "vdd", "pfet_01v8", 2 * LOGIC_P_UM, 0.15, reason),
+            mos(f"{name}na", out, in_a, "vss", "vss", "nfet_01v8", LOGIC_N_UM, 0.15, reason),
+            mos(f"{name}nb", out, in_b, "vss", "vss", "nfet_01v8", LOGIC_N_UM, 0.15, reason)]
+
+
+def driver(k):
+    """Plate k to vrp (up) or vss (down) through two transmission gates.
+
+    up = nor(!b, dn) and down = nor(b, un): each gate pair closes only after the
+    other pair's far-end gate signal has fallen, so the two never conduct at once.
+    """
+    a = SHUNT[k]
+    plate = f"plate{k}"
+    lines = [f"* bit {k} driver, shunt of {a} units"]
+    lines += inverter(f"xbi{k}", f"bb{k}", f"b{k}", LOGIC_P_UM, LOGIC_N_UM, "bit input, one gate load")
+    lines += nor2(f"xnu{k}", f"u{k}", f"bb{k}", f"dn{k}", "up request, held off until dn falls")
+    lines += nor2(f"xnd{k}", f"d{k}", f"b{k}", f"un{k}", "down request, held off until un falls")
+    lines += inverter(f"xiu{k}", f"ub{k}", f"u{k}", GATE_P_UM * a, GATE_N_UM * a, "up pfet gate")
+    lines += inverter(f"xju{k}", f"un{k}", f"ub{k}", GATE_P_UM * a, GATE_N_UM * a, "up nfet gate, after ub")
+    lines += inverter(f"xid{k}", f"db{k}", f"d{k}", GATE_P_UM * a, GATE_N_UM * a, "down pfet gate")
+    lines += inverter(f"xjd{k}", f"dn{k}", f"db{k}", GATE_P_UM * a, GATE_N_UM * a, "down nfet gate, after db")
+    lines.append(mos(f"xup{k}", plate, f"ub{k}", "vrp", "vrp", "pfet_01v8", UP_P_UM * a, 0.15,
+                     "well on vrp: full vrp at the plate; finishes the rise"))
+    lines.append(mos(f"xun{k}", plate, f"un{k}", "vrp", "vss", "nfet_01v8", UP_N_UM * a, 0.15,
+                     "starts the rise; 0.62 V drive near 1 V at 1.62 V"))
+    lines.append(mos(f"xdn{k}", plate, f"dn{k}", "vss", "vss", "nfet_01v8", DOWN_N_UM * a, 0.15,
+                     "does the fall"))
+    lines.append(mos(f"xdp{k}", plate, f"db{k}", "vss", "vrp", "pfet_01v8", DOWN_P_UM * a, 0.15,
+                     "well on vrp; helps only above 0.6 V"))
+    for u in range(a):
+        lines.append(cap(f"xs{k}_{u}", NODES[k], plate, f"shunt a{k} = {a}: bottom plate on the driver"))
+    if ESTIMATES:
+        lines.append(load(f"cps{k}", plate, "vss", a * M3_SUB_F, "shunt bottom plates over substrate"))
+    return lines
+
+
+def bridge(k):
+    units = BRIDGE[k]
+    upper = NODES[k + 1]
+    lines = [f"* bridge {k}, {units} units, bottom plates on {upper}"]
+    for u in range(units):
+        lines.append(cap(f"xb{k}_{u}", NODES[k], upper, f"c{k} = 2 a{k} a{k + 1} / (2 a{k} - a{k + 1})"))
+    if not ESTIMATES:
+        return lines
+    if upper == "vdac":
+        lines.append(load(f"cwb{k}", upper, "vss", units * M2_SUB_F, "shield under the plates, all on vdac"))
+        return lines
+    share = shield_to_vdac(k + 1)
+    lines.append(load(f"cwg{k}", upper, "vss", (1 - share) * units * M3_M2_F,
+                      f"plates over the shield's vss part, {1 - share:.4f}"))
+    lines.append(load(f"cwv{k}", upper, "vdac", share * units * M3_M2_F,
+                      f"plates over the shield's vdac part, {share:.4f}"))
+    lines.append(load(f"cws{k}", "vdac", "vss", share * units * M2_SUB_F,
+                      "vdac part of the shield to substrate"))
+    return lines
 
 
 def netlist():
-    plate = node_parasitic()
-    comp = compensation(plate)
     lines = [
         "* " + "-" * 78,
         "* sar10_dac.spice  C-2C ladder with drivers and reset",
         "* " + "-" * 78,
         "* Generated by gen_sar10_dac.py; edit the script, not this file.",
-        "* n9 of the ladder is the port vdac. dcomp moves every compensation (verification).",
-        "* Layout: a grounded metal-2 shield under the bridge plates, counted in the plate",
-        "* parasitic; each compensation drawn from the same metal-3 over metal-2 pair.",
+        "* n9 of the ladder is the port vdac. Bridge bottom plates sit on the upper node,",
+        "* over a metal-2 shield split between vdac and vss (see the script).",
         "",
-        ".subckt sar10_dac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd vss dcomp=0",
+        ".subckt sar10_dac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd vss",
     ]
-
     for k in reversed(range(10)):
-        a = SHUNT[k]
-        lines += ["", f"* bit {k} driver, shunt of {a} units"]
-        lines.append(mos(f"xgp{k}", f"gate{k}", f"b{k}", "vdd", "vdd", "pfet_01v8",
-                         GATE_P_UM * a, 0.15, "driver gates in 0.5 ns, light load on the logic"))
-        lines.append(mos(f"xgn{k}", f"gate{k}", f"b{k}", "vss", "vss", "nfet_01v8",
-                         GATE_N_UM * a, 0.15, "driver gates in 0.5 ns"))
-        lines.append(mos(f"xdp{k}", f"plate{k}", f"gate{k}", "vrp", "vrp", "pfet_01v8",
-                         DRIVER_P_UM * a, 0.15,
-                         "well on vrp: no body effect; 0.2 mV at 20 ns, ss_cold"))
-        lines.append(mos(f"xdn{k}", f"plate{k}", f"gate{k}", "vss", "vss", "nfet_01v8",
-                         DRIVER_N_UM * a, 0.15, "0.01 mV at 20 ns, ss_cold"))
-        for u in range(a):
-            lines.append(cap(f"xs{k}_{u}", NODES[k], f"plate{k}",
-                             f"shunt a{k} = {a}: bottom plate on the driver"))
-        lines.append(f"cps{k:<5}{f'plate{k}':<8}{'vss':<8}{femto(a * PLATE_F):<10}"
-                     f"; estimated wire load: shunt bottom plates")
+        lines += [""] + driver(k)
 
     lines += ["", f"* termination, {TERMINATION} units"]
     for u in range(TERMINATION):
         lines.append(cap(f"xt_{u}", "n0", "vss", "termination = a0: bottom plate on vss"))
 
     for k in reversed(range(9)):
-        units = BRIDGE[k]
-        lines += ["", f"* bridge {k}, {units} units, bottom plates on {NODES[k + 1]}"]
-        for u in range(units):
-            lines.append(cap(f"xb{k}_{u}", NODES[k], NODES[k + 1],
-                             f"c{k} = 2 a{k} a{k + 1} / (2 a{k} - a{k + 1})"))
-        lines.append(f"cpb{k:<5}{NODES[k + 1]:<8}{'vss':<8}{femto(units * PLATE_F):<10}"
-                     f"; estimated wire load: bridge bottom plates, {units} x {femto(PLATE_F)}")
-        lines.append(f"ccomp{k:<3}{NODES[k]:<8}{NODES[k + 1]:<8}{{{comp[k] * 1e15:.2f}e-15+dcomp}}"
-                     f" ; estimated wire load: compensation, binary weights with the plates")
+        lines += [""] + bridge(k)
 
     lines += ["", "* node reset"]
     for k, node in enumerate(NODES):

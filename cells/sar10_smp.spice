@@ -54,10 +54,10 @@ XCh6  top  bh   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCh7  top  bh   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCh8  top  bh   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* coupling capacitor Cc, 11 units
-* Full scale is G * vrp * Cc/Ch. The ladder's output gain G into this load
-* is near 0.865 (convert at tt gave 0.967 V with Cc/Ch = 10/9), so
-* Cc/Ch = 11/9 puts full scale near 1.06 V, 5 % above 1.01 V.
+* coupling capacitor Cc, 12 units
+* Full scale is G * vrp * Cc/Ch. The split shield under the ladder's bridges
+* loads vdac, and the ladder's output gain G into this load is near 0.83, so
+* Cc/Ch = 12/9 keeps full scale near 1.1 V, above 1.01 V at every corner.
 XCc0  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc1  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc2  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -69,8 +69,9 @@ XCc7  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc8  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc9  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc10 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc11 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* matched side on topr, 20 units to vss
+* matched side on topr, 21 units to vss
 XCr0  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr1  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr2  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -91,9 +92,10 @@ XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr17 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr18 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr19 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCr20 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
-* Bottom plates of Ch and Cc over substrate (about 1 % of 1.85 and 2.27 pF)
+* Bottom plates of Ch and Cc over substrate (about 1 % of 1.85 and 2.47 pF)
 * and the summing-node routes.
 Cwbh  bh   vss  20f
 Cwtop top  vss  10f
