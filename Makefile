@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout convert test pytest signoff clean
+.PHONY: all build logic layout convert crossings test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.tcl
 # one conversion run at typical
 convert: build
 	signoff sim signoff/sar10.toml convert --corner tt -j $(JOBS)
+
+# each block's shortest bench at the crossings of the ranges (outside CI)
+crossings: build
+	$(PYTHON) runs/run_crossings.py 3
 
 # checks
 test: build pytest signoff

@@ -64,3 +64,23 @@ The same convert run at tt put full scale at 0.967 V, under the 1.01 V of the pr
 Cc/Ch had been set for a ladder output gain G near 0.95, but G into the sampler's load is
 near 0.865 (ladder Thevenin capacitance against Cc in series with Ch). Fix: Cc of 11 units,
 Ch of 9 and 20 units on topr. convert at tt then gave 1.050 V.
+
+## sar10_dac: compensation across the bridges could not be drawn
+The first cut's ladder carried ideal compensation capacitors across each bridge (ccomp0 to
+ccomp8, up to 0.87 pF), meant to be drawn as metal 2 under each bridge's bottom plates split
+between vss and the bridge's other node. A nodal analysis of that structure (bottom plates
+on the upper nodes, 52 fF a unit of metal 3 over metal 2) needs split fractions above 1 and
+below 0 at the upper bridges: the compensation exceeds the plate area. With the plates
+turned onto the lower nodes it can be drawn, but the compensating metal 2's own capacitance
+to substrate leaves 7 to 8 LSB that does not track, so a 10 % change of one layer pair
+moves the 511 to 512 step by 0.7 to 0.85 LSB. Fix: the metal-2 shield under the plates on
+node k is split between vdac (share z_k / z_9, z_k = 2^k / a_k) and vss. The vdac part then
+cancels the plate capacitance exactly for any magnitude, with the same layer pair, and the
+shield's own substrate capacitance lands on vdac (gain only). Schematic ladder_step with the
+estimated split: 1.048 to 1.053 LSB at the three corners.
+
+## sar10_smp: full-scale input under 1.01 V with the split shield
+The split shield loads vdac: ladder_step at tt on the schematic gave an output gain of 0.874
+against 0.910 before, which puts the full-scale input near 1.008 V at tt and lower at ff_hot,
+under the project's 1.01 V row. Fix: Cc of 12 units (was 11) with Ch of 9 and 21 units on
+topr; the summing node's attenuation of vin goes from about 2.2 to 2.33.
