@@ -53,10 +53,20 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the converter's, whose whole-converter
+# benches are the longest path; their logs are printed once all have ended.
+BLOCK_CONFIGS := $(filter-out signoff/sar10.toml,$(CONFIGS))
+BLOCK_JOBS    ?= 2
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config -j $(JOBS) || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	signoff run signoff/sar10.toml -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

@@ -9,6 +9,7 @@ each crossing corner, on sample 0 (no mismatch), with what signoff/sar10.toml si
 for each block (the drawn blocks extracted, the rest schematic).
 """
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -43,21 +44,25 @@ def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
-    return bench, corner, done.returncode, done.stdout + done.stderr
+    return bench, corner, done.returncode, done.stdout + done.stderr, folder
 
 
-def figures(text, bench):
-    """Each printed case of the bench as {name: value}, with its label."""
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+
+
+def figures(folder, bench):
+    """Each case of the bench, from its run and post logs, as (label, {name: value})."""
     cases = []
-    for line in text.splitlines():
-        if not line.startswith(bench + " "):
-            continue
-        label, _, values = line.partition(": ")
+    for case in sorted((folder / "spec" / bench).iterdir()):
         found = {}
-        for pair in values.split(", "):
-            name, _, value = pair.partition("=")
-            found[name.strip()] = value.strip()
-        cases.append((label[len(bench) + 1:], found))
+        for log in ("run.log", "post.log"):
+            path = case / log
+            if path.exists():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line.strip())
+                    if match:
+                        found[match.group(1)] = f"{float(match.group(2)):.4g}"
+        cases.append((case.name, found))
     return cases
 
 
@@ -70,7 +75,8 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     work = [(bench, corner) for _, bench, _ in BENCHES for corner in CORNERS]
     with ThreadPoolExecutor(jobs) as pool:
-        results = {(b, c): (code, text) for b, c, code, text in pool.map(lambda w: run(*w), work)}
+        results = {(b, c): (code, text, folder)
+                   for b, c, code, text, folder in pool.map(lambda w: run(*w), work)}
 
     lines = [
         "# Benches at the crossings of the specified ranges",
@@ -90,8 +96,8 @@ def main():
                   "|---" * (len(shown) + 2) + "|"]
         verdicts = []
         for corner in CORNERS:
-            code, text = results[(bench, corner)]
-            cases = figures(text, bench)
+            code, text, folder = results[(bench, corner)]
+            cases = figures(folder, bench) if code == 0 else []
             if code != 0 or not cases:
                 failed += 1
                 tail = " / ".join(text.strip().splitlines()[-3:])
