@@ -7,6 +7,7 @@
 * from vss, and dpb/dpa pull dna/dnb down, so either pair alone decides.
 * Latch (Schinkel): dna/dnb hold outp/outn low until the preamp discharges.
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 * (w + 0.29 um).
+* Offset sizing: input pairs, xca/xcb, xlpa/xlpb and xmra/xmrb (comp_offset).
 
 .subckt sar10_comp inp inn clk cen q vdd vss
 
@@ -22,15 +23,15 @@ xebn    eb   e    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.2
 
 * NMOS preamp: carries vcm 0.5 to 1.0 V
 xtn     sn   e    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; clocked tail
-xn1     dna  inp  sn   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6   ; input pair: l=0.15 for current at vcm 0.75 V, ss_cold
-xn2     dnb  inn  sn   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6   ; input pair
+xn1     dna  inp  sn   vss  sky130_fd_pr__nfet_01v8 w=64  l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6   ; input pair: l=0.15 for current at vcm 0.75 V, ss_cold; w=64 for offset
+xn2     dnb  inn  sn   vss  sky130_fd_pr__nfet_01v8 w=64  l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6   ; input pair
 xrna    dna  e    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; precharge to vdd
 xrnb    dnb  e    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; precharge to vdd
 
 * PMOS preamp: carries vcm 0 to 0.75 V
 xtp     sp   eb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   ; clocked tail
-xp1     dpa  inp  sp   sp   sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6   ; input pair: l=0.15 gives 10x the current of l=0.3 at vcm 0.5 V, ss_cold; well on source
-xp2     dpb  inn  sp   sp   sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6   ; input pair
+xp1     dpa  inp  sp   sp   sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair: l=0.15 gives 10x the current of l=0.3 at vcm 0.5 V, ss_cold; w=320 for offset; well on source
+xp2     dpb  inn  sp   sp   sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair
 xrpa    dpa  eb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge to vss
 xrpb    dpb  eb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge to vss
 
@@ -41,17 +42,17 @@ xcdpa   dpa  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                          
 xcdpb   dpb  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                ; 0.2 pF
 
 * PMOS preamp into the shared nodes
-xca     dna  dpb  vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; dpb rises first when inp > inn
-xcb     dnb  dpa  vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; dpa rises first when inp < inn
+xca     dna  dpb  vss  vss  sky130_fd_pr__nfet_01v8 w=32  l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58   ; dpb rises first when inp > inn; w=32: second offset term
+xcb     dnb  dpa  vss  vss  sky130_fd_pr__nfet_01v8 w=32  l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58   ; dpa rises first when inp < inn
 
 * latch stage
 xtl     sl   eb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   ; clocked tail
-xlpa    outp outn sl   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; cross-coupled pair
-xlpb    outn outp sl   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   ; cross-coupled pair
+xlpa    outp outn sl   vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.3  ad=1.16  as=1.16  pd=8.58 ps=8.58   ; cross-coupled pair; l=0.3: weak against xmra, less offset
+xlpb    outn outp sl   vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.3  ad=1.16  as=1.16  pd=8.58 ps=8.58   ; cross-coupled pair
 xlna    outp outn vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; cross-coupled pair
 xlnb    outn outp vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; cross-coupled pair
-xmra    outp dna  vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; holds outp low until dna falls
-xmrb    outn dnb  vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; holds outn low until dnb falls
+xmra    outp dna  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58   ; holds outp low until dna falls; w=8 for offset
+xmrb    outn dnb  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58   ; holds outn low until dnb falls
 
 * output buffers: state-free equal loads on outp, outn
 xbpp    sbn  outp vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; small: light load on the latch
@@ -68,12 +69,5 @@ xsbp1   qb   rbn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.5
 xsbp2   qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; hold path
 xsbn1   qb   rbn  sb1  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; series pair
 xsbn2   sb1  q    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; series pair
-
-* estimated wire loads
-cwe     e    vss  5f                                                                                    ; estimated wire load: clock line across the block
-cweb    eb   vss  5f                                                                                    ; estimated wire load: clock line across the block
-cwop    outp vss  2f                                                                                    ; estimated wire load
-cwon    outn vss  2f                                                                                    ; estimated wire load
-cwq     q    vss  2f                                                                                    ; estimated wire load
 
 .ends sar10_comp

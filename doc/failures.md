@@ -64,3 +64,23 @@ The same convert run at tt put full scale at 0.967 V, under the 1.01 V of the pr
 Cc/Ch had been set for a ladder output gain G near 0.95, but G into the sampler's load is
 near 0.865 (ladder Thevenin capacitance against Cc in series with Ch). Fix: Cc of 11 units,
 Ch of 9 and 20 units on topr. convert at tt then gave 1.050 V.
+
+## sar10_comp: input-referred offset up to 23.6 mV
+comp_offset at tt on the schematic, 20 samples, first sizes (first version of the bench): offsets
+from -17.7 to 23.6 mV, sigma 9.4 mV at vcm 0.5 V, against a 4.5 mV limit. Cause: scratch runs with
+2 mV on one gate at a time (tt, vcm 0.5 V, no mismatch) gave the PMOS pair a weight of 0.97 (w=8,
+l=0.15: 7.4 mV sigma at the input), then xca/xcb 2.2 mV, the latch PMOS 2.0 mV and xmra/xmrb
+1.3 mV. Fix: xp1/xp2 w=320, xn1/xn2 w=64, xca/xcb w=32, xlpa/xlpb w=4 l=0.3, xmra/xmrb w=8;
+comp_offset at tt then gave 3.39 mV worst (schematic). Cost at tt, vcm 0.5 V (comp_delay,
+schematic): 9.34 uW against 5.41 uW, and a common-mode kick of 68.5 mV against 1.25 mV on the
+4.1 pF inputs during evaluation.
+
+## comp_offset: the bisection found different thresholds on one sample
+comp_offset at ss_cold on the schematic: 8 of 20 samples had search_errors = 1 (q did not
+follow offset +- 50 uV), and sample 2 at vcm 0.65 V read 0.31 mV where a scan of the input in
+50 uV steps switched near 0.02 mV. Cause: each run started from an operating point in reset,
+where the tails sp and sn float on leakage and the SR latch sat at 0.75 V; Newton left sp
+anywhere from 0.54 to 0.13 V from run to run, and the start of the evaluation with it. Fix:
+each run evaluates once at the same input and resets for 417 ns, as in the converter, before
+the evaluation that is read; sample 2 then reads 0.40 mV with the same result at a 0.1 ns and
+a 0.2 ns step limit, and no sample has a search error.
