@@ -84,3 +84,12 @@ anywhere from 0.54 to 0.13 V from run to run, and the start of the evaluation wi
 each run evaluates once at the same input and resets for 417 ns, as in the converter, before
 the evaluation that is read; sample 2 then reads 0.40 mV with the same result at a 0.1 ns and
 a 0.2 ns step limit, and no sample has a search error.
+
+## sar10_comp layout: the first extraction did not match the schematic
+signoff extract on the first layout: 92 nets against 25. Causes: a one-finger device that the
+kit's generator draws with its gate contact on one side only sits 0.155 um (nfet) or 0.18 um
+(pfet) below its origin, with its diffusion contacts at +-0.22 um, not on the 0.48 um pitch of
+a multi-finger device, so the gate stubs missed their pads; the PMOS pair's poly bars started
+0.155 um from the diffusion, past the 0.13 um end of the fingers without a contact there; the
+m4 strip to each MIM top plate stopped 0.095 um short of the plate. Fix: offsets and bar
+heights taken from the generator's drawing, strips into the plates; LVS then matched.
