@@ -93,3 +93,12 @@ a multi-finger device, so the gate stubs missed their pads; the PMOS pair's poly
 0.155 um from the diffusion, past the 0.13 um end of the fingers without a contact there; the
 m4 strip to each MIM top plate stopped 0.095 um short of the plate. Fix: offsets and bar
 heights taken from the generator's drawing, strips into the plates; LVS then matched.
+
+## sar10_comp: offset change over the common mode 1.035 mV at ff_hot
+comp_offset at ff_hot on the extracted comparator, 20 samples: sample 19 reads -0.66, -0.06 and
+0.98 mV at vcm 0.35, 0.5 and 0.65 V, so offset_cm_mv = 1.035 against the 1 mV limit (tt 0.89 mV,
+ss_cold 0.82 mV worst). Cause: the PMOS pair leads at 0.35 V and the NMOS pair takes a growing
+share towards 0.65 V (weights 0.99 and 0.77 for the PMOS pair at ff_hot in the scratch sensitivity
+runs), so the offset moves from one pair's towards a mix with the other's. Not mended: by the kit's
+vth mismatch, halving it needs about four times the input-pair area; every code's last decision
+is taken at vcm, so the change enters only decisions taken away from vcm.
