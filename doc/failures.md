@@ -84,3 +84,40 @@ The split shield loads vdac: ladder_step at tt on the schematic gave an output g
 against 0.910 before, which puts the full-scale input near 1.008 V at tt and lower at ff_hot,
 under the project's 1.01 V row. Fix: Cc of 12 units (was 11) with Ch of 9 and 21 units on
 topr; the summing node's attenuation of vin goes from about 2.2 to 2.33.
+## sar10_comp: input-referred offset up to 23.6 mV
+comp_offset at tt on the schematic, 20 samples, first sizes (first version of the bench): offsets
+from -17.7 to 23.6 mV, sigma 9.4 mV at vcm 0.5 V, against a 4.5 mV limit. Cause: scratch runs with
+2 mV on one gate at a time (tt, vcm 0.5 V, no mismatch) gave the PMOS pair a weight of 0.97 (w=8,
+l=0.15: 7.4 mV sigma at the input), then xca/xcb 2.2 mV, the latch PMOS 2.0 mV and xmra/xmrb
+1.3 mV. Fix: xp1/xp2 w=320, xn1/xn2 w=64, xca/xcb w=32, xlpa/xlpb w=4 l=0.3, xmra/xmrb w=8;
+comp_offset at tt then gave 3.39 mV worst (schematic). Cost at tt, vcm 0.5 V (comp_delay,
+schematic): 9.34 uW against 5.41 uW, and a common-mode kick of 68.5 mV against 1.25 mV on the
+4.1 pF inputs during evaluation.
+
+## comp_offset: the bisection found different thresholds on one sample
+comp_offset at ss_cold on the schematic: 8 of 20 samples had search_errors = 1 (q did not
+follow offset +- 50 uV), and sample 2 at vcm 0.65 V read 0.31 mV where a scan of the input in
+50 uV steps switched near 0.02 mV. Cause: each run started from an operating point in reset,
+where the tails sp and sn float on leakage and the SR latch sat at 0.75 V; Newton left sp
+anywhere from 0.54 to 0.13 V from run to run, and the start of the evaluation with it. Fix:
+each run evaluates once at the same input and resets for 417 ns, as in the converter, before
+the evaluation that is read; sample 2 then reads 0.40 mV with the same result at a 0.1 ns and
+a 0.2 ns step limit, and no sample has a search error.
+
+## sar10_comp layout: the first extraction did not match the schematic
+signoff extract on the first layout: 92 nets against 25. Causes: a one-finger device that the
+kit's generator draws with its gate contact on one side only sits 0.155 um (nfet) or 0.18 um
+(pfet) below its origin, with its diffusion contacts at +-0.22 um, not on the 0.48 um pitch of
+a multi-finger device, so the gate stubs missed their pads; the PMOS pair's poly bars started
+0.155 um from the diffusion, past the 0.13 um end of the fingers without a contact there; the
+m4 strip to each MIM top plate stopped 0.095 um short of the plate. Fix: offsets and bar
+heights taken from the generator's drawing, strips into the plates; LVS then matched.
+
+## sar10_comp: offset change over the common mode 1.035 mV at ff_hot
+comp_offset at ff_hot on the extracted comparator, 20 samples: sample 19 reads -0.66, -0.06 and
+0.98 mV at vcm 0.35, 0.5 and 0.65 V, so offset_cm_mv = 1.035 against the 1 mV limit (tt 0.89 mV,
+ss_cold 0.82 mV worst). Cause: the PMOS pair leads at 0.35 V and the NMOS pair takes a growing
+share towards 0.65 V (weights 0.99 and 0.77 for the PMOS pair at ff_hot in the scratch sensitivity
+runs), so the offset moves from one pair's towards a mix with the other's. Not mended: by the kit's
+vth mismatch, halving it needs about four times the input-pair area; every code's last decision
+is taken at vcm, so the change enters only decisions taken away from vcm.
