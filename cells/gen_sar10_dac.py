@@ -14,14 +14,14 @@ ladder and the bit weights stay binary. Parasitic and correction are the same
 metal-3 over metal-2 layer pair, so they track in every extraction; the shield's
 own capacitance to the substrate lands on vdac and vss, where it costs only gain.
 
-ESTIMATES = True types the shield and plate capacitances as estimated wire loads,
+ESTIMATES = False types the shield and plate capacitances as estimated wire loads,
 for the schematic before layout. The drawn ladder's netlist has none (LVS refuses
 ideal elements); its shield then comes from extraction.
 """
 
 from pathlib import Path
 
-ESTIMATES = True
+ESTIMATES = False
 
 # ladder, in units
 SHUNT = [2, 2, 2, 2, 2, 2, 3, 4, 6, 8]
