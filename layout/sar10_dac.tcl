@@ -184,7 +184,22 @@ set VDAC_CELLS {
 }
 # n1..n4: a vdac patch in one cell of four, area z_k / z_9 of the sheet
 set SHEET_AREA [expr {2 * $M3X * (4 * 2 * $M3Y + 3 * ($PY - 2 * $M3Y))}]
-set PATCH {1,5 1.0/64 2,5 1.0/32 3,5 1.0/16 4,5 1.0/8}
+set SHARE {1 1.0/64 2 1.0/32 3 1.0/16 4 1.0/8}
+# trim: metal-3 to metal-2 capacitance moved from vss to vdac on each node (fF),
+# so that the extracted ladder's bit weights are binary (nodal solve of the
+# extracted netlist); it cancels what does not track: reset drains, routes,
+# plate edges to the fence and ring
+set TRIM {1 0.3 2 0.6 3 1.6 4 0.3 5 4.9 6 0 7 12.0 8 36.8}
+set M3M2 0.08619                        ;# fF/um2, metal 3 over metal 2
+# cells that hold each node's patch (a vss cell of that node)
+set PATCH_AT {1 {1,5} 2 {2,5} 3 {3,5} 4 {4,5} 5 {5,4} 6 {} 7 {8,7} 8 {10,4 13,4}}
+set PATCH {}
+foreach {k cells} $PATCH_AT {
+    if {[llength $cells] == 0} continue
+    set area [expr {[dict get $TRIM $k] / $M3M2}]
+    if {[dict exists $SHARE $k]} {set area [expr {$area + [expr [dict get $SHARE $k]] * $SHEET_AREA}]}
+    foreach cr $cells {lappend PATCH $cr [expr {$area / [llength $cells]}]}
+}
 
 proc shnet {c r} {
     set k $::KIND($c,$r)
@@ -306,39 +321,45 @@ for {set c 1} {$c < $NC - 1} {incr c} {
         }
     }
 }
-# vdac patches of n1..n4, cut out of a vss piece
-foreach {cr share} $PATCH {
+# vdac patches, cut out of a vss piece (at most 18 um wide: the vss piece keeps
+# its feed on the left)
+foreach {cr area} $PATCH {
     lassign [split $cr ,] c r
     set x [cx $c]; set y [cy $r]
-    set half [expr {sqrt([expr $share] * $SHEET_AREA) / 2.0}]
-    box [expr {$x - $half - 0.3}]um [expr {$y - $half - 0.3}]um [expr {$x + $half + 0.3}]um [expr {$y + $half + 0.3}]um
+    set hw [expr {min(9.0, sqrt($area) / 2.0)}]
+    set hh [expr {$area / (4.0 * $hw)}]
+    box [expr {$x - $hw - 0.3}]um [expr {$y - $hh - 0.3}]um [expr {$x + $hw + 0.3}]um [expr {$y + $hh + 0.3}]um
     erase m2
-    rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    cuts via1 [expr {$x - 1}] [expr {$y - 0.85}] [expr {$x + 1}] [expr {$y + 0.85}]
+    rect m2 [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+    cuts via1 [expr {$x - 1}] [expr {$y - 0.35}] [expr {$x + 1}] [expr {$y + 0.35}]
 }
 
-# metal-1 feeds under the shield, one vss and one vdac line a bridge row
+# metal-1 feeds under the shield: a vss line under each bridge row, a vdac line
+# only from the first vdac piece of the row to the vdac sheet's pieces
+set VDAC_FROM {3 11 4 8 5 1 6 6 7 11 8 11}
+foreach {cr area} $PATCH {
+    lassign [split $cr ,] c r
+    if {$c < [dict get $VDAC_FROM $r]} {dict set VDAC_FROM $r $c}
+}
 for {set r 3} {$r <= 8} {incr r} {
     set y [cy $r]
-    rect m1 [expr {[cx 0] - 12.6}] [expr {$y - 9}] [expr {[cx 17] + 13.3}] [expr {$y - 7}]
-    rect m1 [expr {[cx 1] - 13.3}] [expr {$y - 1}] [expr {[cx 17] + 13.3}] [expr {$y + 1}]
-    # vss line up to the ring's bottom plates
-    # (beside the MIM, under the bottom-plate contact: no via2 under a MIM)
+    rect m1 [expr {[cx 0] - 12.6}] [expr {$y - 8.4}] [expr {[cx 13] + 13.3}] [expr {$y - 7.6}]
+    rect m1 [expr {[cx [dict get $VDAC_FROM $r]] - 1.5}] [expr {$y - 0.4}] [expr {[cx 17] + 1.5}] [expr {$y + 0.4}]
+    # vss line up to the ring's bottom plates, beside the MIM (no via2 under it)
     set x [expr {[cx 0] + 11.3}]
-    rect m2 [expr {$x - 0.4}] [expr {$y - 9}] [expr {$x + 0.4}] [expr {$y - 7}]
-    cut via1 $x [expr {$y - 8}] 0 0.7
-    cut via2 $x [expr {$y - 8}] 0 0.6
+    rect m2 [expr {$x - 0.4}] [expr {$y - 8.6}] [expr {$x + 0.4}] [expr {$y - 7.4}]
+    cut via1 $x [expr {$y - 8}] 0 0.1
+    cut via2 $x [expr {$y - 8}] 0 0.1
     for {set c 1} {$c < $NC - 1} {incr c} {
         set s [shnet $c $r]
         set x [cx $c]
         if {$s == "vss"} {
-            cuts via1 [expr {$x - 12.6}] [expr {$y - 8.85}] [expr {$x - 10.6}] [expr {$y - 7.15}]
+            cuts via1 [expr {$x - 12.6}] [expr {$y - 8.35}] [expr {$x - 10.6}] [expr {$y - 7.65}]
         } elseif {$s == "vdac"} {
-            cuts via1 [expr {$x - 1}] [expr {$y - 0.85}] [expr {$x + 1}] [expr {$y + 0.85}]
+            cuts via1 [expr {$x - 1}] [expr {$y - 0.35}] [expr {$x + 1}] [expr {$y + 0.35}]
         }
         if {$KIND($c,$r) == "b8"} {
-            # shield and sheet are both vdac here
-            # (in the row gap: no via2 under a MIM)
+            # shield and sheet are both vdac here (in the row gap: no via2 under a MIM)
             if {$r < 8} {cuts via2 [expr {$x - 4}] [expr {$y + 12.2}] [expr {$x + 4}] [expr {$y + 13.8}]}
         }
     }
@@ -459,8 +480,8 @@ proc up13 {x y} {
 }
 
 tapstrip p [expr {[cx 0] - 10}] [expr {[cx 19] + 10}] $YRTAP
-# tap strip into the ring's bottom plates (vss)
-foreach c {0 19} {
+# tap strip into every ring cell of the top row (vss)
+for {set c 0} {$c < $NC} {incr c} {
     set x [expr {[cx $c] - 5}]
     up13 $x $YRTAP
     rect m3 [expr {$x - 0.5}] [expr {[cy 9] + $M3Y - 0.1}] [expr {$x + 0.5}] $YRTAP
@@ -672,6 +693,17 @@ foreach net {vss vrp} {
     v3 $xl [ytrack $net]
     incr j
 }
+# a vss line in metal 1 under the bottom ring row, into each of its cells
+# (flipped: via2 beside the MIM, under the bottom-plate contact)
+set y [expr {[cy 0] - 8}]
+rect m1 [expr {[cx 0] - 16.2}] [expr {$y - 0.4}] [expr {[cx 19] + 10}] [expr {$y + 0.4}]
+for {set c 0} {$c < $NC} {incr c} {
+    set x [expr {[cx $c] - 11.6}]
+    rect m2 [expr {$x - 0.4}] [expr {$y - 0.6}] [expr {$x + 0.4}] [expr {$y + 0.6}]
+    cut via1 $x $y 0 0.1
+    cut via2 $x $y 0 0.1
+}
+up13 [expr {[cx 0] - 16}] $y
 # vss up to the ring's bottom plates on the left
 set x [expr {[cx 0] - 16}]
 rect m3 [expr {$x - 0.5}] [expr {[ytrack vss] - 0.3}] [expr {$x + 0.5}] [expr {[cy 0] + 3}]
