@@ -187,8 +187,8 @@ set SHEET_AREA [expr {2 * $M3X * (4 * 2 * $M3Y + 3 * ($PY - 2 * $M3Y))}]
 set SHARE {1 1.0/64 2 1.0/32 3 1.0/16 4 1.0/8}
 # trim: metal-3 to metal-2 capacitance moved from vss to vdac on each node (fF),
 # so that the extracted ladder's bit weights are binary (nodal solve of the
-# extracted netlist); it cancels what does not track: reset drains, routes,
-# plate edges to the fence and ring
+# extracted wiring capacitance); it cancels what does not track: sheet edges
+# to the fence and ring, routes through the ring, top-plate fringe
 set TRIM {1 0.3 2 0.6 3 1.6 4 0.3 5 4.9 6 0 7 12.0 8 36.8}
 set M3M2 0.08619                        ;# fF/um2, metal 3 over metal 2
 # cells that hold each node's patch (a vss cell of that node)

@@ -64,3 +64,21 @@ The same convert run at tt put full scale at 0.967 V, under the 1.01 V of the pr
 Cc/Ch had been set for a ladder output gain G near 0.95, but G into the sampler's load is
 near 0.865 (ladder Thevenin capacitance against Cc in series with Ch). Fix: Cc of 11 units,
 Ch of 9 and 20 units on topr. convert at tt then gave 1.050 V.
+
+## sar10_dac: ring pieces of the drawn array left floating
+First extraction of the drawn ladder (`signoff sim signoff/sar10_dac.toml ladder_step --corner
+tt --samples 0`, extracted): step 1.96 LSB. The netlist held nets such as net_68_57_170_3_m3
+with up to 9 fF to n1..n8: the reset routes and plate risers pass through gaps of the dummy
+ring, where no metal-3 fill joins the cells, so ring pieces between two gaps, and the fills
+under them, were tied to nothing. Fix: a metal-1 vss line under the bottom ring row and the
+substrate tap strip above the top row, with a via stack into every ring cell.
+
+## sar10_dac: extracted step 2.25 LSB with the plain z_k / z_9 shield split
+Same bench, after the ring fix: step 2.2546 LSB at tt (sample 0), gain 0.854. The split
+shield cancels only the metal-3 to metal-2 capacitance under the bridge plates; what does
+not track stayed: plate-sheet edges to the grounded fence and ring, the reset routes through
+the ring and top-plate fringe. A nodal solve of the extracted capacitances (MIM units at
+1.072 pF, devices left out) gave 2.24 LSB and the vdac shield trims that make all ten bit
+weights binary. Fix: vdac patches in one or two vss cells of each
+node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench then gave
+0.966 LSB.
