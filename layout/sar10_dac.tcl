@@ -186,10 +186,10 @@ set VDAC_CELLS {
 set SHEET_AREA [expr {2 * $M3X * (4 * 2 * $M3Y + 3 * ($PY - 2 * $M3Y))}]
 set SHARE {1 1.0/64 2 1.0/32 3 1.0/16 4 1.0/8}
 # trim: metal-3 to metal-2 capacitance moved from vss to vdac on each node (fF),
-# so that the extracted ladder's bit weights are binary (nodal solve of the
-# extracted wiring capacitance); it cancels what does not track: sheet edges
-# to the fence and ring, routes through the ring, top-plate fringe
-set TRIM {1 0.3 2 0.6 3 1.6 4 0.3 5 4.9 6 0 7 12.0 8 36.8}
+# so that the extracted ladder's bit weights are binary (runs/shield_trim.py on
+# the extracted netlist); it cancels wiring that does not track: sheet edges to
+# the fence and ring, top-plate fringe. n6 would take -2.2 fF: left untrimmed
+set TRIM {1 0.2 2 0.2 3 0.8 4 -0.2 5 3.6 6 0 7 9.6 8 33.5}
 set M3M2 0.08619                        ;# fF/um2, metal 3 over metal 2
 # cells that hold each node's patch (a vss cell of that node)
 set PATCH_AT {1 {1,5} 2 {2,5} 3 {3,5} 4 {4,5} 5 {5,4} 6 {} 7 {8,7} 8 {10,4 13,4}}
@@ -213,9 +213,10 @@ proc shnet {c r} {
 set BLOCKED [dict create]
 proc block {c r} { dict set ::BLOCKED $c,$r 1 }
 
-# reset routes: from the top active row of each group's right column, up
-set RESET_COL {0 1 1 2 2 3 3 4 4 5 5 7 6 9 7 13 8 17 9 18}
-set RESET_TOP {0 8 1 6 2 6 3 6 4 6 5 8 6 8 7 8 8 8 9 8}
+# resets of n0 and vdac: routes from the top row of the group, up through the
+# ring (n0 and vdac do not move the step); n1..n8 reset under their own sheet
+set RESET_COL {0 1 9 18}
+set RESET_TOP {0 8 9 8}
 foreach {k c} $RESET_COL {
     for {set r [expr {[dict get $RESET_TOP $k] + 1}]} {$r < $NR} {incr r} {block $c $r}
 }
@@ -508,6 +509,48 @@ foreach {k c} $RESET_COL {
     if {$k == 9} {
         label_port vdac m4 [expr {$xr - 0.2}] [expr {$YRR - 3}] [expr {$xr + 0.2}] [expr {$YRR - 2}]
     }
+}
+
+# resets of n1..n8 under the bridge sheet that is the node: the switch sits
+# under the vss shield of the sheet's bottom-row cell; its drain rises through a
+# hole in the shield into the sheet beside the MIM, its source and tap go up
+# into the vss shield, its gate hangs on a metal-1 rst line under the shield
+set RESET_UNDER {1 1 2 2 3 3 4 4 5 5 6 6 7 8 8 10}
+set XRST [expr {[cx 0] - 20}]
+set y [cy 3]
+rect m1 [expr {$XRST - 0.3}] [expr {$y + 6.6}] [expr {[cx 10] + 6}] [expr {$y + 7.2}]
+rect m4 [expr {$XRST - 0.3}] [expr {$y + 6.6}] [expr {$XRST + 0.3}] [expr {$YRT + 0.3}]
+foreach v {v1 v2 v3} {$v $XRST [expr {$y + 6.9}]}
+rect m2 [expr {$XRST - 0.3}] [expr {$y + 6.6}] [expr {$XRST + 0.3}] [expr {$y + 7.2}]
+rect m3 [expr {$XRST - 0.3}] [expr {$y + 6.6}] [expr {$XRST + 0.3}] [expr {$y + 7.2}]
+foreach {k c} $RESET_UNDER {
+    set x [cx $c]
+    set xd [expr {$x + 3.0}]
+    set yd [expr {$y + 9.0}]
+    getcell [moscell nfet 1 1 0.5] child 0 0 parent ${xd}um ${yd}um
+    set s0 [expr {$xd - 0.395}]
+    set s1 [expr {$xd + 0.395}]
+    # gate: bottom pad down to the rst line; top pad grown to its minimum area
+    rect m1 [expr {$xd - 0.145}] [expr {$y + 7.0}] [expr {$xd + 0.145}] [expr {$yd - 0.66}]
+    rect m1 [expr {$xd - 0.145}] [expr {$yd + 0.66}] [expr {$xd + 0.145}] [expr {$yd + 0.98}]
+    # source: up into the vss shield
+    rect m1 [expr {$s0 - 0.13}] [expr {$yd - 0.16}] [expr {$s0 + 0.13}] [expr {$yd + 0.16}]
+    v1 $s0 $yd
+    # drain: across, up to the row gap, through the shield into the sheet
+    set xk [expr {$xd + 1.2}]
+    set yk [expr {$y + 12.4}]
+    rect m1 [expr {$s1 - 0.115}] [expr {$yd - 0.15}] [expr {$xk + 0.15}] [expr {$yd + 0.15}]
+    rect m1 [expr {$xk - 0.15}] [expr {$yd - 0.15}] [expr {$xk + 0.15}] [expr {$yk + 0.16}]
+    rect m1 [expr {$xk - 0.16}] [expr {$yk - 0.16}] [expr {$xk + 0.16}] [expr {$yk + 0.16}]
+    box [expr {$xk - 0.55}]um [expr {$yk - 0.55}]um [expr {$xk + 0.55}]um [expr {$yk + 0.55}]um
+    erase m2
+    rect m2 [expr {$xk - 0.25}] [expr {$yk - 0.25}] [expr {$xk + 0.25}] [expr {$yk + 0.25}]
+    v1 $xk $yk
+    v2 $xk $yk
+    rect m3 [expr {$xk - 0.2}] [expr {$yk - 0.2}] [expr {$xk + 0.2}] [expr {$yk + 0.2}]
+    # substrate tap beside it, up into the vss shield
+    tapstrip p [expr {$xd - 3.0}] [expr {$xd + 0.5}] [expr {$y + 10.9}]
+    v1 [expr {$xd - 2.5}] [expr {$y + 10.9}]
 }
 
 # ---- drivers along the bottom ------------------------------------------------
