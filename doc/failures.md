@@ -81,4 +81,6 @@ the ring and top-plate fringe. A nodal solve of the extracted capacitances (MIM 
 1.072 pF, devices left out) gave 2.24 LSB and the vdac shield trims that make all ten bit
 weights binary. Fix: vdac patches in one or two vss cells of each
 node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench then gave
-0.966 LSB.
+0.966 LSB. The resets of n1..n8 then moved under their own sheets (their routes through
+the ring had added 3.5 to 11 fF a node); with the trims redone (n8 +33.5, n7 +9.6, n5
++3.6 fF) the bench gave 0.973 LSB.
