@@ -12,6 +12,8 @@
 # Shield: metal 2 under every bridge cell; under node k's plates the share
 # z_k / z_9 is on vdac and the rest on vss (whole cells for n5..n8, a patch
 # for n1..n4); vss and vdac reach the pieces in metal 1 beneath them.
+# Resets of n1..n8 under their own sheet; those of n0 and vdac above the
+# array. Drivers in a strip below, plates up through the bottom ring row.
 
 drc off
 snap internal
@@ -31,7 +33,6 @@ set TX1 10.575
 set TY  11.305
 set BX0 11.93                           ;# bottom plate contact column, metal 4
 set BX1 12.41
-set BY  11.64
 set GAPX 13.69                          ;# metal-4 routes in the column gap, from a cell centre
 set RISX 13.87                          ;# metal-3 risers: 1.34 um from both neighbours' MIM
 
@@ -372,7 +373,6 @@ set YRR [expr {[cy 9] + $M3Y + 4.5}]   ;# reset row centre
 set YRT [expr {$YRR + 3.0}]            ;# rst line
 set YRTAP [expr {$YRR - 2.2}]          ;# substrate tap strip
 set XL [expr {[cx 0] - 30}]
-set XR [expr {[cx 19] + 20}]
 
 # a MOS cell placed at (x, y): returns stripe positions and pad data
 proc mosgeo {dev w nf l} {
