@@ -1,40 +1,55 @@
+#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_layout.py  render a drawn cell's GDS to a small PNG
+# plot_layout.py  renders a drawn block's GDS to a PNG
 # ------------------------------------------------------------------------------
-# Usage: $PYTHON_EXE doc/plot_layout.py CELL [OUT.png] [WIDTH]
-# Reads build/gds/CELL.gds; layer colours from the kit's KLayout layer file.
-# Default output doc/layout_CELL.png, 900 pixels wide.
+"""Usage: $PYTHON_EXE doc/plot_layout.py GDS PNG [WIDTH_PX]
 
-import os
+Shows diffusion, poly, metal 1 to 4 and the MIM layer of the sky130 GDS, each in
+its own colour, on a white ground.
+"""
+
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
-cell = sys.argv[1]
-out = sys.argv[2] if len(sys.argv) > 2 else f"doc/layout_{cell}.png"
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
-lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+# GDS layer/datatype, fill colour, frame colour, dither pattern
+LAYERS = [
+    ((64, 20), 0xe8e0c0, 0xb0a070, 0),   # nwell
+    ((65, 20), 0x60c060, 0x208020, 0),   # diffusion
+    ((66, 20), 0xd04040, 0x901010, 0),   # poly
+    ((68, 20), 0x4060e0, 0x2030a0, 2),   # metal 1
+    ((69, 20), 0x20b0b0, 0x107070, 2),   # metal 2
+    ((70, 20), 0xa060d0, 0x603090, 2),   # metal 3
+    ((89, 44), 0xf0a020, 0xa06000, 5),   # MIM
+    ((71, 20), 0x808080, 0x404040, 8),   # metal 4
+]
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.load_layout(f"build/gds/{cell}.gds", lyp, True)
-view.max_hier()
-view.zoom_fit()
 
-# layers that say little at this scale: implants, markers, cut layers' arrays
-hide = {(93, 44), (94, 20), (95, 20), (81, 4), (235, 4), (64, 16), (122, 16), (236, 0)}
-it = view.begin_layers()
-while not it.at_end():
-    props = it.current()
-    if (props.source_layer, props.source_datatype) in hide:
-        props.visible = False
-        view.set_layer_properties(it, props)
-    it.next()
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(gds, True)
+    view.max_hier()
+    view.clear_layers()
+    for (layer, datatype), fill, frame, dither in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.fill_color = fill
+        props.frame_color = frame
+        props.dither_pattern = dither
+        props.width = 0
+        view.insert_layer(view.end_layers(), props)
+    box = view.cellview(index).layout().top_cell().dbbox()
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_fit()
+    view.save_image(png, width, height)
 
-box = view.active_cellview().layout().top_cell().dbbox()
-height = int(width * box.height() / box.width())
-view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
-view.save_image(out, width, height)
-print(f"{out}: {width} x {height} pixels, {os.path.getsize(out) // 1024} kB")
+
+if __name__ == "__main__":
+    main()

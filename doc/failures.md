@@ -121,3 +121,22 @@ share towards 0.65 V (weights 0.99 and 0.77 for the PMOS pair at ff_hot in the s
 runs), so the offset moves from one pair's towards a mix with the other's. Not mended: by the kit's
 vth mismatch, halving it needs about four times the input-pair area; every code's last decision
 is taken at vcm, so the change enters only decisions taken away from vcm.
+## sar10_dac: ring pieces of the drawn array left floating
+First extraction of the drawn ladder (`signoff sim signoff/sar10_dac.toml ladder_step --corner
+tt --samples 0`, extracted): step 1.96 LSB. The netlist held nets such as net_68_57_170_3_m3
+with up to 9 fF to n1..n8: the reset routes and plate risers pass through gaps of the dummy
+ring, where no metal-3 fill joins the cells, so ring pieces between two gaps, and the fills
+under them, were tied to nothing. Fix: a metal-1 vss line under the bottom ring row and the
+substrate tap strip above the top row, with a via stack into every ring cell.
+
+## sar10_dac: extracted step 2.25 LSB with the plain z_k / z_9 shield split
+Same bench, after the ring fix: step 2.2546 LSB at tt (sample 0), gain 0.854. The split
+shield cancels only the metal-3 to metal-2 capacitance under the bridge plates; what does
+not track stayed: plate-sheet edges to the grounded fence and ring, the reset routes through
+the ring and top-plate fringe. A nodal solve of the extracted capacitances (MIM units at
+1.072 pF, devices left out) gave 2.24 LSB and the vdac shield trims that make all ten bit
+weights binary. Fix: vdac patches in one or two vss cells of each
+node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench then gave
+0.966 LSB. The resets of n1..n8 then moved under their own sheets (their routes through
+the ring had added 3.5 to 11 fF a node); with the trims redone (n8 +33.5, n7 +9.6, n5
++3.6 fF) the bench gave 0.973 LSB.
