@@ -6,11 +6,11 @@ comp_offset: sar10_comp input-referred offset at three input common-mode levels
 * A run: inputs held at vc +- d/2; a first evaluation (5 to 25 ns) and a
 * 417 ns reset as in the converter set the latch and the floating tails sp
 * and sn; the second evaluation starts at 442 ns and q is read 60 ns later.
-* Bisection over d in +-20 mV, 13 halvings: 4.9 uV bracket.
+* Bisection over d in +-10 mV, 11 halvings: 9.8 uV bracket.
 * Then d = offset +- 50 uV must give q = 1 and 0: search_errors counts misses.
 * vc = 0.35, 0.5, 0.65 V (vcm and vcm +- 0.15 V).
 * offset_mv: worst |offset|; offset_cm_mv: largest change from vcm to vcm +- 0.15 V.
-* A search that stays at +-20 mV reports 20 mV.
+* A search that stays at +-10 mV reports 10 mV, over the row's limit.
 
 * device under test, the first kit instance of the deck: ngspice draws the
 * mismatch per device in netlist order after the seed, so a deck whose first
@@ -25,7 +25,7 @@ vddl   vddl  0  {vdd}
 vclk   clkp  0  pwl(0 {vdd}  5n {vdd}  6n 0  25n 0  26n {vdd}  442n {vdd}  443n 0)
 rclk   clkp  clk  100
 
-* inputs: held sources, kit poly resistor, 4.1 pF of kit MIM each (as top and topr)
+* inputs: held sources, kit poly resistor, 4.3 pF of kit MIM each (21 units, as top and topr)
 vsp    srcp  0  dc 0.5
 vsn    srcn  0  dc 0.5
 xrp    srcp  inp  0  sky130_fd_pr__res_high_po w=0.35 l=12      $ ~11 kOhm as comp_delay
@@ -50,6 +50,7 @@ xcp17  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp18  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp19  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp20  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp21  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn1   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn2   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn3   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -70,6 +71,7 @@ xcn17  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn18  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn19  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn20  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn21  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cen from a logic cell, high
 xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1
@@ -77,7 +79,7 @@ xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1
 * q loaded by a logic input
 xload  q 0 0 vddl vddl qload  sky130_fd_sc_hd__inv_1
 
-* tolerances far below the 5 uV bracket; 0.1 ns step limit, trtol 1
+* tolerances far below the 10 uV bracket; 0.5 ns step limit, trtol 1
 .option reltol=1e-5 vntol=1e-8 trtol=1
 
 .control
@@ -86,16 +88,16 @@ set vcs = ( 0.35 0.5 0.65 )
 set offs = ( )
 set nerr = 0
 foreach vc $vcs
-  set lo = -20e-3
-  set hi = 20e-3
-  repeat 13
+  set lo = -10e-3
+  set hi = 10e-3
+  repeat 11
     let mid = ($lo + $hi) / 2
     let vp = $vc + mid / 2
     let vn = $vc - mid / 2
     set dmid = "$&mid"
     alter vsp dc = $&vp
     alter vsn dc = $&vn
-    tran 20p 502n 0 0.1n
+    tran 100p 502n 0 0.5n
     let qend = v(q)[length(v(q)) - 1]
     let vhalf = v(vddc)[length(v(q)) - 1] / 2
     if qend gt vhalf
@@ -115,7 +117,7 @@ foreach vc $vcs
     let vn = $vc - d / 2
     alter vsp dc = $&vp
     alter vsn dc = $&vn
-    tran 20p 502n 0 0.1n
+    tran 100p 502n 0 0.5n
     let qend = v(q)[length(v(q)) - 1]
     let vhalf = v(vddc)[length(v(q)) - 1] / 2
     let qwant = $sg gt 0

@@ -8,6 +8,9 @@
 .param tclk = 833.333n
 .param tpow = 100n
 
+* device under test, the deck's first kit instance (see top/sar10.spice)
+Xdut vdd 0 vin vref ibias clk pd en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar10
+
 * supplies, ramped from zero at power-up
 * The output loads have a supply of their own, so that i(Vvdd) is the
 * converter's alone.
@@ -30,9 +33,6 @@ Viclk clkm clk  0
 Rvin  vins vinm 1k
 Cvin  vinm 0    1p
 Vivin vinm vin  0
-
-* device under test
-Xdut vdd 0 vin vref ibias clk pd en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar10
 
 * output loads: one kit inverter on each output
 Xl9  d9  0 0 vddl vddl l9  sky130_fd_sc_hd__inv_1
