@@ -7,16 +7,19 @@
 Bridge parasitics and the split shield. Every bridge has its bottom plates on its
 upper node, and a metal-2 shield lies under those plates. The shield under the
 plates on node k is split: the fraction z_k / z_9 of its area is tied to vdac and
-the rest to vss, where z_k = 2^k / a_k is the ideal ladder's gain from node k to
-vdac. For any bit at or below k, the vdac part then moves with node k exactly, so
-the metal-3 to metal-2 capacitance under the plates draws no charge from the
-ladder and the bit weights stay binary. Parasitic and correction are the same
-metal-3 over metal-2 layer pair, so they track in every extraction; the shield's
-own capacitance to the substrate lands on vdac and vss, where it costs only gain.
+the rest to vss, where z_k = 2^k / a_k. By reciprocity, z_k / z_9 is also the ratio
+of vdac's response to a charge put on node k to its response to the same charge
+put on vdac, so the vdac part of the shield returns to the ladder exactly the share
+of the plate capacitance's charge that keeps every bit weight binary, whatever that
+capacitance is. Parasitic and correction are the same metal-3 over metal-2 layer
+pair, so they track in every extraction; the shield's own capacitance to the
+substrate lands on vdac and vss, where it costs only gain. The drawn shield carries
+small vdac trims on top of the split (layout/sar10_dac.tcl) for wiring of other
+layer pairs.
 
-ESTIMATES = False types the shield and plate capacitances as estimated wire loads,
-for the schematic before layout. The drawn ladder's netlist has none (LVS refuses
-ideal elements); its shield then comes from extraction.
+ESTIMATES = True types the shield and plate capacitances as estimated wire loads,
+for the schematic before layout. The drawn ladder's netlist (ESTIMATES = False) has
+none, because LVS refuses ideal elements; its shield then comes from extraction.
 """
 
 from pathlib import Path
