@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout convert crossings test pytest signoff clean
+.PHONY: all build logic layout convert crossings convert-sample test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -46,6 +46,13 @@ convert: build
 # each block's shortest bench at the crossings of the ranges (outside CI)
 crossings: build
 	$(PYTHON) runs/run_crossings.py 3
+
+# convert on the comparator's largest-offset sample of comp_offset (outside CI)
+SAMPLE_CORNER ?= ff_hot
+SAMPLE_SEED   ?= 18
+
+convert-sample: build
+	$(PYTHON) runs/run_convert_sample.py $(SAMPLE_CORNER) $(SAMPLE_SEED)
 
 # checks
 test: build pytest signoff

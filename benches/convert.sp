@@ -13,12 +13,14 @@ sar10 convert: eight held inputs from 2 to 98 % of 1.0 V
 Vpd  pd  0 pwl(0 0 {tpow} {vdd} {tpd} {vdd} {tpd+1n} 0)
 Ven  en  0 pwl(0 0 {tpow} {vdd})
 
-* inputs: 0.02 (twice), 0.157, 0.294, 0.431, 0.569, 0.706, 0.843, 0.98 V
-Vvin vins 0 pwl(0 0.02
-+ 19.167u 0.02  19.168u 0.157  29.167u 0.157 29.168u 0.294
+* inputs: vin_low (twice), 0.157, 0.294, 0.431, 0.569, 0.706, 0.843 V, vin_high
+.param vin_low  = 0.02
+.param vin_high = 0.98
+Vvin vins 0 pwl(0 {vin_low}
++ 19.167u {vin_low} 19.168u 0.157  29.167u 0.157 29.168u 0.294
 + 39.167u 0.294 39.168u 0.431  49.167u 0.431 49.168u 0.569
 + 59.167u 0.569 59.168u 0.706  69.167u 0.706 69.168u 0.843
-+ 79.167u 0.843 79.168u 0.98)
++ 79.167u 0.843 79.168u {vin_high})
 
 * only what the post-processing reads
 .save v(vin) v(clk) v(pd) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -49,8 +49,9 @@ item stands in the pending list of the sign-off configuration.
      - serious
      - Charge-summing input with bottom-plate sampling, so every final
        decision is taken at vcm (sar10_smp, nodes top and topr).
-     - comp_offset over vcm and 20 seeds, and a convert run on one mismatch
-       sample. Neither is built yet (pending key comp_offset).
+     - Project rows comp_offset and comp_offset_cm (20 samples a corner,
+       extracted comparator) and the convert run on the comparator's
+       largest-offset sample (runs/convert_sample.md).
    * - R4
      - ss_cold, input 0.8 to 1.0 V. A plain transmission gate has a dead band
        (83 kOhm to 1.4 MOhm) and a signal-dependent channel charge of 1.4 to
@@ -75,9 +76,10 @@ item stands in the pending list of the sign-off configuration.
      - serious
      - Compensation from the same layer pair as the plate parasitic; no
        MIM-only compensation. The layer rule is refined by section 3, case 2.
-     - Schematic ladder_step with every compensation moved by 1 fF either way
-       at tt, ss_cold and ff_hot (recorded in runs/), then the extracted
-       ladder_step row once the ladder is drawn.
+     - The locked ladder_step_511_512 row on the extracted ladder at every
+       corner (signoff/sar10_dac.toml and signoff/sar10.toml) and the
+       layer-pair run (runs/layer_pairs.md). The first cut's record with ideal
+       compensation moved by 1 fF is runs/ladder_step_compensation.md.
    * - R7
      - pd_current at ff_hot with vin at 1.0 V. vin forward-biases a sampler
        drain into an n-well on vdd_sw, which rises to 0.72 V and half powers
@@ -142,12 +144,11 @@ and is handled as follows.
        pair that cannot form a capacitor between two ladder nodes. A 10 %
        oxide difference between the compensation's metals and the plate's
        leaves 0.33 LSB from the n7 to n8 bridge alone.
-     - A grounded metal-2 shield is placed under the bridge plates and counted
-       in Cp, and each compensation is drawn from the same metal-3 to metal-2
-       pair. The rule is written in the ladder generator.
-     - A run of the extracted ladder_step with the wire capacitance varied per
-       layer pair. The ladder layout is not built yet (pending key
-       dac_shield_compensation).
+     - A metal-2 shield under the bridge plates, split between vdac and vss
+       (section 4), so that the plate capacitance and its correction are the
+       same metal-3 over metal-2 pair.
+     - Layer-pair run of the extracted ladder_step (runs/layer_pairs.md):
+       0.854 to 1.094 LSB with each pair moved by +-10 %.
    * - 3
      - en falls during the second conversion of a burst. Read as an immediate
        stop, the code is lost; read as finishing the frame, d and eoc are never
@@ -155,3 +156,126 @@ and is handled as follows.
      - A started frame always finishes, and d and eoc then present its code for
        one clock cycle even with en low.
      - tests/test_ctrl_frame.py (Icarus bench of the control logic).
+
+4. Review of the first cut
+--------------------------
+
+The first cut was reviewed against the specification once it converted at every
+corner. The table gives each finding, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 25 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Drivers
+     - The specification switches each plate between reference and ground with
+       CMOS transmission gates; the first cut had a PMOS switch to vrp and an
+       NMOS switch to vss, driven from one inverter, so both conducted at each
+       edge and drew a crowbar pulse from vrp.
+     - serious
+     - Two transmission gates a driver (vrp side PMOS 12 um and NMOS 4 um, vss
+       side NMOS 1 um and PMOS 0.5 um, per unit of shunt), with gate signals
+       from a local NOR pair and inverter chains, so that one pair closes only
+       after the other's NMOS gate has fallen (sar10_dac).
+     - ladder_step (plate settling at 20 ns), refbuf_settle at ss_cold,
+       convert_corners and active_power at tt.
+   * - Compensation structure
+     - ccomp0 to ccomp8 were ideal capacitors of up to 0.87 pF labelled as
+       wire loads. Drawn as metal 2 under the plates tied to the bridge's other
+       node, the needed compensation exceeds the plate area at the upper
+       bridges, and with the plates turned it leaves 7 to 8 LSB that does not
+       track (doc/failures.md).
+     - serious
+     - Split shield: under the plates on node k, the share z_k / z_9 of a
+       metal-2 shield is tied to vdac and the rest to vss; parasitic and
+       correction are the same layer pair on the same plates. Drawn in
+       layout/sar10_dac.tcl, with small vdac trims from the extraction.
+     - ladder_step_511_512 on the extracted ladder at every corner, 20 samples.
+   * - Memory
+     - A whole-converter run kept every node: 2.7 GB resident for convert on the
+       schematic, more with extracted blocks, and several in parallel in CI.
+     - moderate
+     - The whole-converter decks save only what they measure or write.
+     - convert, wake, active_power and pd_current runs (1.25 GB each for
+       convert at every corner).
+   * - Layer-pair run
+     - The sign-off corners move the MIM but not the extracted wire
+       capacitance, so no row shows whether the correction tracks the plate
+       parasitic.
+     - serious
+     - Recorded run of the extracted ladder_step at tt with each layer pair's
+       capacitance moved +10 % and -10 % apart from the others.
+     - runs/layer_pairs.md: 0.854 to 1.094 LSB (metal 3 over metal 2), every
+       other pair within 0.019 LSB of the nominal 0.973 LSB.
+
+5. Review of the changed ladder
+-------------------------------
+
+The split shield, the drivers and the larger coupling capacitor were reviewed
+before layout by one reviewer who had no part in them and received only the
+specification and the changed plan. The reviewer used nodal analyses of the
+ladder and single-device ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - Split by area, the shield ignores the fringe of the plate edges onto
+       metal 2 and of metal 2 onto the plates. Read off the Magic tech file,
+       the step lands at 3.4 to 4.0 LSB (shield only under the plates) or -0.6
+       to -1.0 LSB (shield beyond the plates, cut at the area share). A node's
+       capacitance to vdac moves the step by 0.019 to 0.050 LSB per fF.
+     - serious
+     - Whole units of shield on vdac at n5 to n8, patches inside the plates at
+       n1 to n4, shields past the plate edges, a grounded metal-3 fence between
+       driver plates and ladder sheets, and vdac trims from a charge solve of
+       the extracted ladder (runs/shield_trim.py).
+     - Extracted ladder_step: 0.973 LSB at tt without mismatch; the row's
+       20 samples 0.880 to 1.066 LSB at the three corners; layer-pair run.
+   * - 2
+     - The drivers' logic leaks about 74 nA to 1 uA at ff 85 C with 1.98 V,
+       against the 200 nA power-down limit.
+     - serious
+     - None needed: the ladder and its drivers run from vdd_sw behind the
+       power-down header, and vrp collapses with the reference buffer in sleep.
+     - pd_current at ff_hot: 1.8 nA (schematic of the ladder).
+   * - 3
+     - The ladder reset is slow at ss with capacitors high (215 ns slowest
+       mode); if the drivers held the previous code through the reset, the
+       next conversion would carry tens of LSB.
+     - moderate
+     - None needed: the logic clears every bit on the same edge that raises
+       rst (sar10_ctrl), so the nodes return by charge conservation and the
+       switches remove only injected charge.
+     - convert_corners at ss_cold.
+   * - 4
+     - The vrp-side PMOS is near threshold at ss -20 C (vsg = vrp = 1.0 V):
+       an ideal-vrp deck gave 21.5 ns to settle plate 9 to 0.5 mV.
+     - moderate
+     - No change: with the drawn ladder and its own gate chain, plate 9 is
+       within 0.13 mV and plate 0 within 0.7 mV of final 20 ns after the edge
+       at ss_cold, and the comparator decides 400 ns later.
+     - ladder_step plate settling figures at ss_cold; refbuf_settle.
+   * - 5
+     - The plan's reason for exactness (node k moving with vdac in the ratio
+       z_k : z_9) is wrong; the true voltage ratios differ.
+     - minor
+     - The reason is stated by reciprocity in the ladder generator.
+     - Reviewer's nodal analysis: step 1.0000 LSB with the split for any plate
+       capacitance.
+   * - 6
+     - The plan's gain and full-scale figures disagree with each other.
+     - minor
+     - Figures taken from runs only.
+     - full_scale_input row at every corner.
