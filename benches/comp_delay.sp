@@ -20,7 +20,7 @@ vddl   vddl  0  {vdd}
 vclk   clkp  0  pulse({vdd} 0 {tf0} 1n 1n {tck/2-1n} {tck})
 rclk   clkp  clk  100
 
-* inputs: bench source, kit poly resistor, 4.3 pF of kit MIM each (21 units, as top and topr)
+* inputs: bench source, kit poly resistor, 3.5 pF of kit MIM each (17 units, as top and topr)
 .param ts = 10n                         $ polarity flips 10 ns after each rising clk edge
 vsp    srcp  0  pwl(0 {vcm+od}  {1*tck+ts} {vcm+od}  {1*tck+ts+1n} {vcm-od}
 +                   {2*tck+ts} {vcm-od}  {2*tck+ts+1n} {vcm+od}
@@ -51,10 +51,6 @@ xcp14  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp15  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp16  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp17  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp18  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp19  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp20  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp21  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn1   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn2   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn3   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -72,10 +68,6 @@ xcn14  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn15  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn16  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn17  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn18  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn19  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn20  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn21  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cen from a logic cell, high
 xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1

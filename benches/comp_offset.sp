@@ -25,7 +25,7 @@ vddl   vddl  0  {vdd}
 vclk   clkp  0  pwl(0 {vdd}  5n {vdd}  6n 0  25n 0  26n {vdd}  442n {vdd}  443n 0)
 rclk   clkp  clk  100
 
-* inputs: held sources, kit poly resistor, 4.3 pF of kit MIM each (21 units, as top and topr)
+* inputs: held sources, kit poly resistor, 3.5 pF of kit MIM each (17 units, as top and topr)
 vsp    srcp  0  dc 0.5
 vsn    srcn  0  dc 0.5
 xrp    srcp  inp  0  sky130_fd_pr__res_high_po w=0.35 l=12      $ ~11 kOhm as comp_delay
@@ -47,10 +47,6 @@ xcp14  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp15  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp16  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp17  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp18  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp19  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp20  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcp21  inp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn1   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn2   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn3   inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -68,10 +64,6 @@ xcn14  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn15  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn16  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn17  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn18  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn19  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn20  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn21  inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cen from a logic cell, high
 xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1

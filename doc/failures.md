@@ -140,3 +140,16 @@ node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench t
 0.966 LSB. The resets of n1..n8 then moved under their own sheets (their routes through
 the ring had added 3.5 to 11 fF a node); with the trims redone (n8 +33.5, n7 +9.6, n5
 +3.6 fF) the bench gave 0.973 LSB.
+
+## sar10_smp: convert offset of -24.6 LSB at ff_hot with the drawn ladder and comparator
+`signoff sim signoff/sar10.toml convert` at each corner, extracted ladder and comparator, topr
+at 21 units: offsets of -16, -7.3 and -24.6 LSB at tt, ss_cold and ff_hot; at ff_hot the
+0.02 V input read code 0 and convert_corners gave 5.58 LSB. Cause: the comparator's kickback
+(about 68 mV of common mode on its inputs while it decides, from the 320 um input PMOS) lands
+on top and topr alike, but the two nodes had unequal capacitance: topr 21 units against top's
+Ch on the driven bottom plate and Cc in series with the ladder, so each kick left a
+differential step. A scratch deck of the comparator on the two summing nodes gave 2.67 mV at
+21 units, 0.80 mV at 20 and -0.19 mV at 19.5. Fix: topr of 17 units, from converter runs at tt
+with 19.5 and 18 units (offsets -10.2 and -4.2 LSB). Convert then gave 0.69 LSB at ss_cold and
+1.32 LSB at ff_hot (offsets +5.8 and -9.0 LSB). The comparator benches' input loads follow at
+17 units.
