@@ -121,6 +121,9 @@ share towards 0.65 V (weights 0.99 and 0.77 for the PMOS pair at ff_hot in the s
 runs), so the offset moves from one pair's towards a mix with the other's. Not mended: by the kit's
 vth mismatch, halving it needs about four times the input-pair area; every code's last decision
 is taken at vcm, so the change enters only decisions taken away from vcm.
+With the comparator first in the converter's netlist and its bench loads at 17 units (as topr
+now is), `signoff sim signoff/sar10.toml comp_offset --corner ff_hot --samples 20` gives 1.055 mV
+for sample 19 (0.04 to 1.05 mV over the 20 samples); the row stays open.
 ## sar10_dac: ring pieces of the drawn array left floating
 First extraction of the drawn ladder (`signoff sim signoff/sar10_dac.toml ladder_step --corner
 tt --samples 0`, extracted): step 1.96 LSB. The netlist held nets such as net_68_57_170_3_m3
