@@ -6,11 +6,12 @@ sar10 vcm_kick: vcm after the sampler's charge kick, both directions
 * vin = 0.98 V, so Ch (9 units) pushes its charge into vcm through the reset
 * switches. At S of frame B the ladder output falls from 0.735 V to vss, so
 * Cc (12 units) pulls the same charge out of vcm. vcm is read 417 ns after
-* each S begins, where zero falls, against its value just before that S.
+* each S begins, at the falling clock edge where zero falls, against its value
+* just before that S.
 * A first reset sets top and topr to vcm, as the end of a conversion leaves them.
 
 .param tclk = 833.333n
-.param ta   = 4u
+.param ta   = {5.5*tclk}                 $ S starts at a rising clock edge
 .param tb   = {ta + 12*tclk}
 .param vhi  = 0.98
 .param vdh  = 0.735                     $ 12 x 0.735 = 9 x 0.98 units x V
@@ -61,7 +62,6 @@ Rzero zeros zero 1k
 .tran 1n {tb + 2u} 0 2n
 
 * rest value, kick and residue at the sampling instant
-.meas tran vcm_v       find v(vcm) at={ta-10n}
 .meas tran vcm_a0      find v(vcm) at={ta-10n}
 .meas tran vcm_a1      find v(vcm) at={ta+0.5*tclk}
 .meas tran vcm_b0      find v(vcm) at={tb-10n}
@@ -73,6 +73,7 @@ Rzero zeros zero 1k
 .meas tran residue_up_mv param='(vcm_a1-vcm_a0)*1000'
 .meas tran residue_dn_mv param='(vcm_b1-vcm_b0)*1000'
 .meas tran residue_mv   param='max(abs(residue_up_mv), abs(residue_dn_mv))'
+.meas tran vcm_v       param='vcm_a0'
 .meas tran ibuf_ua     avg par('-1e6*i(Vvdr)') from={ta-1u} to={ta-10n}
 
 .end

@@ -36,7 +36,7 @@ xcr     vcmr vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                          
 * vcm follower bias
 xvb     vbp  nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    ; half mirror unit: 1 uA
 xvpd    vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58    ; PMOS unit: 1 uA at 4/1
-xvt     vt   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=1   ad=0.232 as=0.232 pd=2.18   ps=2.18    ; tail 0.2 uA: slow integrator
+xvt     vt   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=1   ad=0.232 as=0.232 pd=2.18   ps=2.18    ; tail 0.5 uA: slow integrator
 
 * vcm follower input pair and mirror
 xv1     d1   vcm  vt   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       ; low vt: tail headroom at ss_cold
@@ -58,7 +58,7 @@ xvsn    vbp2 nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58
 xvrp2   vbp2 vbp2 r2   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvrp1   r2   r2   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; xvpo over 6
 
-* push-pull output, 6 uA at rest
+* push-pull output, 8 uA at rest at tt
 xvpo    vcm  gp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; weak inversion: gm/Id near 1/(n Vt)
 xvno    vcm  gn   vss  vss  sky130_fd_pr__nfet_01v8 w=48  l=1   ad=13.92 as=13.92 pd=96.58  ps=96.58
 
@@ -69,7 +69,7 @@ xvcc2   gp   vcm  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * start-up window: st ramps after wake
 xsr     st   pd   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58    ; empties the timer in sleep
 xsp     st   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    ; 0.5 uA
-xsc     st   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   ; 1 pF: window 1.5 to 2.5 us
+xsc     st   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   ; 1 pF: window 1 to 2 us after wake
 xsip    stb  st   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 xsin    stb  st   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.42   ps=1.42
 

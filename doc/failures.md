@@ -140,3 +140,18 @@ node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench t
 0.966 LSB. The resets of n1..n8 then moved under their own sheets (their routes through
 the ring had added 3.5 to 11 fF a node); with the trims redone (n8 +33.5, n7 +9.6, n5
 +3.6 fF) the bench gave 0.973 LSB.
+
+## sar10_refbuf: vcm 50 to 80 mV high at the sampling instant
+`signoff sim signoff/sar10.toml smp_track --corner ss_cold` on the passive vcm (2 x 200 kOhm,
+10 pF): error_lsb 0.8206. Cause: the divider recovers from the sampler's kick of about 1.6 pC
+with a time constant near 1 us, so vcm at the falling edge in S follows vin; benches/vcm_kick.sp
+on that cell (plain ngspice, ss_cold) read 81.4 mV after a rising kick. Fix: a class-AB follower
+drives vcm from the divider tap: a weak-inversion push-pull output with a floating class-AB
+control, 5 pF from vcm to each output gate, so a kick turns the opposing device on at once,
+and a first stage of 0.5 uA, so the integrator winds up little. Met on the way: a PMOS pair
+at 0.5 V has no tail headroom at ss_cold (pfet_01v8 needs 1.05 V at 1 uA): low-vt pair; a
+float current from an NMOS sink against a PMOS source put vcm 53 mV high: a twin PMOS source
+feeds the mirror diode instead; a 1.5 MHz integrator left 5 to 30 mV of undershoot, and a slow
+one left vcm 120 mV high at the first sample after wake: a start-up window of about 1 to 2 us
+sets the output gates on their replicas and adds 8 uA of tail. The same smp_track run then gave
+0.0412 LSB, and vcm_kick (in a scratch configuration that adds the bench) 2.30 mV at ss_cold.
