@@ -71,7 +71,7 @@ XCc9  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc10 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc11 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* matched side on topr, 21 units to vss
+* matched side on topr, 17 units to vss
 XCr0  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr1  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr2  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -89,10 +89,6 @@ XCr13 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr14 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr15 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCr17 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCr18 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCr19 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCr20 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
 * Bottom plates of Ch and Cc over substrate (about 1 % of 1.85 and 2.47 pF)
