@@ -58,7 +58,7 @@ Vzero zeros 0 pwl(0 {vdd} {tr0} {vdd} {tr0+tr} 0 {ta} 0 {ta+tr} {vdd} {ta+0.5*tc
 + {tb} 0 {tb+tr} {vdd} {tb+0.5*tclk} {vdd} {tb+0.5*tclk+tr} 0)
 Rzero zeros zero 1k
 
-.save v(vcm) v(vrp) v(xdut.vcmr) v(xsmp.bh) v(zero) i(Vvdr)
+.save v(vcm) v(vrp) v(xdut.vcmr) v(xdut.x) v(xdut.vg) v(xsmp.bh) v(zero) i(Vvdr)
 .tran 1n {tb + 2u} 0 2n
 
 * rest value, kick and residue at the sampling instant
@@ -73,7 +73,15 @@ Rzero zeros zero 1k
 .meas tran residue_up_mv param='(vcm_a1-vcm_a0)*1000'
 .meas tran residue_dn_mv param='(vcm_b1-vcm_b0)*1000'
 .meas tran residue_mv   param='max(abs(residue_up_mv), abs(residue_dn_mv))'
+.meas tran vcm_a2      find v(vcm) at={ta+0.5*tclk-20n}
+.meas tran vcm_b2      find v(vcm) at={tb+0.5*tclk-20n}
+.meas tran slope_mv_us param='max(abs(vcm_a1-vcm_a2), abs(vcm_b1-vcm_b2))/20e-9*1e-3'
 .meas tran vcm_v       param='vcm_a0'
+.meas tran vrp_a0      find v(vrp) at={ta-10n}
+.meas tran vcm_err_mv  param='(vcm_a0-vrp_a0/2)*1000'
+.meas tran x_a0        find v(xdut.x) at={ta-10n}
+.meas tran x_head_mv   param='(x_a0-vcm_a0)*1000'
+.meas tran vg_a0       find v(xdut.vg) at={ta-10n}
 .meas tran ibuf_ua     avg par('-1e6*i(Vvdr)') from={ta-1u} to={ta-10n}
 
 .end
