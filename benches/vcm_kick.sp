@@ -73,9 +73,13 @@ Rzero zeros zero 1k
 .meas tran residue_up_mv param='(vcm_a1-vcm_a0)*1000'
 .meas tran residue_dn_mv param='(vcm_b1-vcm_b0)*1000'
 .meas tran residue_mv   param='max(abs(residue_up_mv), abs(residue_dn_mv))'
+
+* slope over the last 20 ns before sampling
 .meas tran vcm_a2      find v(vcm) at={ta+0.5*tclk-20n}
 .meas tran vcm_b2      find v(vcm) at={tb+0.5*tclk-20n}
 .meas tran slope_mv_us param='max(abs(vcm_a1-vcm_a2), abs(vcm_b1-vcm_b2))/20e-9*1e-3'
+
+* rest value against vrp/2; drain room of the common-gate device
 .meas tran vcm_v       param='vcm_a0'
 .meas tran vrp_a0      find v(vrp) at={ta-10n}
 .meas tran vcm_err_mv  param='(vcm_a0-vrp_a0/2)*1000'

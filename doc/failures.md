@@ -141,17 +141,23 @@ node (n8 +36.8 fF, n7 +12.0 fF, n5 +4.9 fF, n1..n4 under 2 fF); the same bench t
 the ring had added 3.5 to 11 fF a node); with the trims redone (n8 +33.5, n7 +9.6, n5
 +3.6 fF) the bench gave 0.973 LSB.
 
-## sar10_refbuf: vcm 50 to 80 mV high at the sampling instant
+## sar10_refbuf: vcm 50 to 80 mV high at the sampling instant; then a low-vt follower
 `signoff sim signoff/sar10.toml smp_track --corner ss_cold` on the passive vcm (2 x 200 kOhm,
-10 pF): error_lsb 0.8206. Cause: the divider recovers from the sampler's kick of about 1.6 pC
-with a time constant near 1 us, so vcm at the falling edge in S follows vin; benches/vcm_kick.sp
-on that cell (plain ngspice, ss_cold) read 81.4 mV after a rising kick. Fix: a class-AB follower
-drives vcm from the divider tap: a weak-inversion push-pull output with a floating class-AB
-control, 5 pF from vcm to each output gate, so a kick turns the opposing device on at once,
-and a first stage of 0.5 uA, so the integrator winds up little. Met on the way: a PMOS pair
-at 0.5 V has no tail headroom at ss_cold (pfet_01v8 needs 1.05 V at 1 uA): low-vt pair; a
-float current from an NMOS sink against a PMOS source put vcm 53 mV high: a twin PMOS source
-feeds the mirror diode instead; a 1.5 MHz integrator left 5 to 30 mV of undershoot, and a slow
-one left vcm 120 mV high at the first sample after wake: a start-up window of about 1 to 2 us
-sets the output gates on their replicas and adds 8 uA of tail. The same smp_track run then gave
-0.0412 LSB, and vcm_kick (in a scratch configuration that adds the bench) 2.30 mV at ss_cold.
+10 pF, schematic): error_lsb 0.8206 with topr at 21 units. Cause: the divider recovers from the
+sampler's kick of about 1.6 pC with a time constant near 1 us, so vcm at the falling edge in S
+follows vin; benches/vcm_kick.sp on that cell (ss_cold) read 81.4 mV after a rising kick.
+First fix: a class-AB follower of the divider tap with a PMOS input pair and a floating class-AB
+control (smp_track 0.0412 LSB at ss_cold). It failed in its turn: a PMOS pair at vcm near
+0.5 V has no tail headroom at ss_cold with pfet_01v8 (1.05 V at 1 uA), so the pair, the float
+and the output PMOS were pfet_01v8_lvt, which the kit allowance (nfet_01v8, pfet_01v8) excludes.
+Fix: no input pair. A replica diode (1 uA) stands with its source on the tap, a matched sink
+takes its current back, and its gate vg drives an NMOS common-gate device (4 uA) from node x
+to vcm and an NMOS source follower (4 uA at rest, exponential pull-up on a falling kick). A
+PMOS source puts 6 uA into x, whose diode (2 uA) mirrors 4:1 into the vcm sink (8 uA at rest,
+24 uA at most), so x is a low-impedance node and the loop has one slow pole, on vcm. Met on
+the way: with the sink's gate on a bare x, x was an integrator that wound up on a falling kick
+(20 to 35 mV left at 417 ns at tt); a vg coupled by the kick moved the tap and left a slow tail:
+0.5 pF on vg and 2.5 pF on the tap. Runs on the schematic at this state: smp_track 0.1505 LSB
+at ss_cold, 0.0032 at tt, 0.2614 at ff_hot (0.2531 in a scratch copy of the deck with an
+ideal vcm, so the sampler's own); vcm_kick residue 0.672 mV at ss_cold, 0.407 at tt, 0.330
+at ff_hot, vcm 8 to 16 mV above vrp/2.
