@@ -160,4 +160,7 @@ the way: with the sink's gate on a bare x, x was an integrator that wound up on 
 0.5 pF on vg and 2.5 pF on the tap. Runs on the schematic at this state: smp_track 0.1505 LSB
 at ss_cold, 0.0032 at tt, 0.2614 at ff_hot (0.2531 in a scratch copy of the deck with an
 ideal vcm, so the sampler's own); vcm_kick residue 0.672 mV at ss_cold, 0.407 at tt, 0.330
-at ff_hot, vcm 8 to 16 mV above vrp/2.
+at ff_hot, vcm 8 to 16 mV above vrp/2. Still open: `wake --corner ss_cold` (ladder and
+comparator extracted) gives 13.66 us, first code 910 against 903 later, with vcm at the first
+sampling instant 0.3 mV from its later value; the same deck with the passive vcm gives 909
+(vcm 35 mV low there), so that first-code error does not come from vcm.
