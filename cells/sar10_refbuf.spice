@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* sar10_refbuf.spice  two-stage Miller reference buffer with vcm divider
+* sar10_refbuf.spice  reference buffer and flipped-follower vcm drive
 * ------------------------------------------------------------------------------
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 * (w + 0.29 um).
 
@@ -28,9 +28,37 @@ xcf2    out  vss  sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcf3    out  vss  sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcf4    out  vss  sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
-* vcm divider and decoupling
-xrd1    out  vcm  vss  sky130_fd_pr__res_high_po w=0.35 l=200                                            ; 200 kOhm: 2.5 uA from vrp
-xrd2    vcm  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=200
+* vcm divider
+xrd1    out  vcmr vss  sky130_fd_pr__res_high_po w=0.35 l=200                                            ; 200 kOhm: 2.5 uA from vrp
+xrd2    vcmr vss  vss  sky130_fd_pr__res_high_po w=0.35 l=200
+xcr     vcmr vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                   ; 2.5 pF: holds the tap under a kick
+
+* vcm drive bias
+xvb     vbp  nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    ; half mirror unit: 1 uA
+xvpd    vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58    ; PMOS unit: 1 uA at 4/1
+
+* gate replica on the tap
+xrp     vg   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58    ; 1 uA into the diode
+xrd     vg   vg   vcmr vss  sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58    ; weak inversion, source on the tap
+xcg     vg   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                   ; 0.5 pF: vg still under a kick
+xrs     vcmr nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    ; takes the diode current back
+
+* flipped follower, mirror-closed
+xfp     x    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=24  l=1   ad=6.96  as=6.96  pd=48.58  ps=48.58   ; 6 uA into x
+xf1a    x    vg   vcm  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   ; four replica units: 4 uA
+xf1b    x    vg   vcm  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xfd     x    x    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.145 as=0.145 pd=1.58   ps=1.58    ; 2 uA; long: x above vcm at ff_hot
+xf2a    vcm  x    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.145 as=0.145 pd=1.58   ps=1.58    ; mirror of 4: 8 uA sink
+xf2b    vcm  x    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.145 as=0.145 pd=1.58   ps=1.58
+xf2c    vcm  x    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.145 as=0.145 pd=1.58   ps=1.58
+xf2d    vcm  x    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.145 as=0.145 pd=1.58   ps=1.58
+xcx     x    vcm  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                   ; 0.2 pF: x follows a kick
+
+* source follower: sourcing half of class AB
+xs1a    vdd  vg   vcm  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   ; four replica units: 4 uA at rest
+xs1b    vdd  vg   vcm  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* vcm decoupling
 xcd1    vcm  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                   ; 10 pF in all: sampler reset kick
 xcd2    vcm  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcd3    vcm  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
