@@ -145,6 +145,11 @@ module sar10_ctrl #(
     // switch is open, so after reset and in idle it is open and the first S
     // after a wake samples with a charged capacitor; the summing node and the
     // ladder are held at their reset levels in idle.
+    // The comparator decides in every cycle but S while enabled, in C10 and
+    // before the first frame too, with its decision unused there: its PMOS
+    // source node then starts every C0 from the same state, one idle cycle
+    // after a decision, and the first frame after a wake gets the same kick
+    // on top and topr as every later one.
     logic tracking;
     logic resetting;
     logic released;
@@ -159,7 +164,7 @@ module sar10_ctrl #(
             tracking  <= next_active && next_phase == PHASE_S;
             resetting <= !next_active || next_phase == PHASE_S;
             hold      <= next_active && next_phase != PHASE_S;
-            cen       <= next_active && next_phase != PHASE_S && next_phase <= PHASE_C9;
+            cen       <= next_active ? next_phase != PHASE_S : enabled;
         end
 
     always_ff @(negedge clk or negedge reset_n)

@@ -180,3 +180,16 @@ at ff_hot, vcm 8 to 16 mV above vrp/2. Still open: `wake --corner ss_cold` (ladd
 comparator extracted) gives 13.66 us, first code 910 against 903 later, with vcm at the first
 sampling instant 0.3 mV from its later value; the same deck with the passive vcm gives 909
 (vcm 35 mV low there), so that first-code error does not come from vcm.
+
+## sar10_ctrl: first code after a wake 5 LSB off with the drawn comparator
+`signoff sim signoff/sar10.toml wake --corner tt` with the extracted ladder and comparator:
+codes 907, 903, 903, 903, so wake_to_valid_sample read 13.66 us (CI run of 2026-12-25: tt
+and one more corner). A scratch copy of the deck with vcm forced by a source still gave 908.
+Saving top and topr showed both nodes jump by about 100 mV at the first evaluation of a frame,
+105 to 110 mV in the first frame against 92 to 95 mV later, with a differential part of
+-5.0 against -2.9 mV. Cause: between evaluations the comparator's PMOS source node, with the
+well of the 640 um input pair on it, decays below threshold for as long as the comparator idles;
+it idled about 4 us before the first frame and 2 us between frames, so the first frame's kick
+was larger. Fix: the comparator decides in every cycle but S while enabled, in C10 and in the
+start-up cycle too (sar10_ctrl, cen), so every C0 follows one idle cycle. The same run then
+gave codes 902, 902, 902, 902 and 3.66 us.
