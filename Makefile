@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout convert crossings convert-sample test pytest signoff clean
+.PHONY: all build logic layout convert crossings convert-sample vcm-kick test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -53,6 +53,10 @@ SAMPLE_SEED   ?= 18
 
 convert-sample: build
 	$(PYTHON) runs/run_convert_sample.py $(SAMPLE_CORNER) $(SAMPLE_SEED)
+
+# vcm's residue 417 ns after the sampler's kick, at the three corners (outside CI)
+vcm-kick: build
+	signoff sim runs/vcm_kick.toml vcm_kick --corner tt,ss_cold,ff_hot -j 3 --out build/vcm_kick
 
 # checks
 test: build pytest signoff
