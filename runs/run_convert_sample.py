@@ -2,14 +2,16 @@
 # ------------------------------------------------------------------------------
 # run_convert_sample.py  convert on one mismatch sample of the comparator
 # ------------------------------------------------------------------------------
-"""Usage: python3 runs/run_convert_sample.py CORNER SEED   (make convert-sample)
+"""Usage: python3 runs/run_convert_sample.py CORNER SEED [--report]   (make convert-sample)
 
 The convert bench with 0.0 and 1.0 V among its inputs, once without mismatch and once
 with the mismatch drawn at SEED. signoff runs a sample only for rows that have samples,
 so the second run takes the deck of the first and switches the kit's mismatch on at that
 seed, as signoff's own sample decks do. The comparator is the deck's first kit device, so
 it carries the same draws as sample SEED of the comp_offset row; the other blocks carry
-their own draws of that seed. Writes runs/convert_sample.md.
+their own draws of that seed. Writes runs/convert_sample.md. The reference's rows are
+recorded as signoff judged them, missed or met; --report writes the record again from the
+runs already in build/convert_sample.
 """
 
 import os
@@ -48,8 +50,8 @@ def sample_deck(reference, folder, seed):
         (folder / stale).unlink(missing_ok=True)
 
 
-def main():
-    corner, seed = sys.argv[1], int(sys.argv[2])
+def simulate(corner, seed):
+    """Runs the reference through signoff and the sample deck through ngspice."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     command = ["signoff", "sim", "signoff/sar10.toml", "convert", "--corner", corner,
@@ -78,10 +80,21 @@ def main():
         raise SystemExit(f"measure.convert failed on {sampled}:\n{post.stderr}")
 
     reference_text = reference_run.communicate()[0]
-    if reference_run.returncode != 0:
+    judged = [line for line in reference_text.splitlines() if line.startswith("row ")]
+    # signoff exits 1 when a row is missed; the record keeps the figures and the verdicts
+    if reference_run.returncode not in (0, 1) or not judged:
         raise SystemExit("reference run failed:\n" + reference_text)
-    reference = figures((decks[0].parent / "post.log").read_text())
-    sample = figures(post.stdout)
+
+
+def report(corner, seed):
+    """runs/convert_sample.md from the runs in build/convert_sample."""
+    decks = list((OUT / "reference" / "spec" / "convert").glob(f"{corner}*/post.log"))
+    if len(decks) != 1:
+        raise SystemExit(f"no single reference post.log for {corner} under {OUT}/reference")
+    reference = figures(decks[0].read_text())
+    sample = figures((OUT / f"seed_{seed}" / "post.log").read_text())
+    table = (OUT / "reference" / "spec" / "table.md").read_text().splitlines()
+    verdicts = [line for line in table[2:] if line.startswith("|")]
 
     lines = [
         f"# convert on comparator mismatch sample {seed}, {corner}",
@@ -102,9 +115,19 @@ def main():
     lines += ["", "| figure | no mismatch | sample |", "|---|---|---|"]
     for name in ("gain_lsb_per_v", "offset_lsb", "full_scale_v", "code_error_lsb"):
         lines.append(f"| {name} | {reference[name]:.4f} | {sample[name]:.4f} |")
+    lines += ["", "The reference run's rows as signoff judged them (its table), with 0.0 and 1.0 V",
+              "among the inputs, so a code clipped at 0 or 1023 counts against the line:", ""]
+    lines += table[:2] + verdicts
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
+
+
+def main():
+    corner, seed = sys.argv[1], int(sys.argv[2])
+    if "--report" not in sys.argv[3:]:
+        simulate(corner, seed)
+    return report(corner, seed)
 
 
 if __name__ == "__main__":

@@ -84,21 +84,25 @@ def main():
         f"Written by runs/run_crossings.py (`make crossings`) on {date.today()}; do not edit.",
         "Each block's shortest bench ran once at each corner below, sample 0 (no mismatch),",
         "with the blocks that signoff/sar10.toml simulates (drawn blocks extracted, the rest",
-        "schematic). A bench that failed to run is shown with its exit code and its last lines.",
+        "schematic). A bench that failed to run is shown with its exit code and its last lines;",
+        "a bench that ran and missed a row keeps its figures, and the row reads missed below.",
         "",
         "| corner | process, supply, temperature, passives |",
         "|---|---|",
     ]
     lines += [f"| {name} | {text} |" for name, text in CORNERS.items()]
     failed = 0
+    missed = 0
     for block, bench, shown in BENCHES:
         lines += ["", f"## {block}: {bench}", "", "| corner | case | " + " | ".join(shown) + " |",
                   "|---" * (len(shown) + 2) + "|"]
         verdicts = []
         for corner in CORNERS:
             code, text, folder = results[(bench, corner)]
-            cases = figures(folder, bench) if code == 0 else []
-            if code != 0 or not cases:
+            judged = rows(text)
+            ran = code == 0 or (code == 1 and any(", missed " in line for line in judged))
+            cases = figures(folder, bench) if ran else []
+            if not cases:
                 failed += 1
                 tail = " / ".join(text.strip().splitlines()[-3:])
                 lines.append(f"| {corner} | run failed (exit {code}): {tail} |" + " |" * len(shown))
@@ -106,12 +110,13 @@ def main():
             for label, found in cases:
                 cells = [found.get(name, "not printed") for name in shown]
                 lines.append(f"| {corner} | {label} | " + " | ".join(cells) + " |")
-            verdicts += [f"- {corner}: {line}" for line in rows(text)]
+            missed += code != 0
+            verdicts += [f"- {corner}: {line}" for line in judged]
         if verdicts:
             lines += ["", "Rows of this bench judged at these corners:", ""] + verdicts
     REPORT.write_text("\n".join(lines) + "\n")
-    print(f"{REPORT}: {len(work)} runs, {failed} failed")
-    return 1 if failed else 0
+    print(f"{REPORT}: {len(work)} runs, {failed} failed to run, {missed} missed a row")
+    return 1 if failed or missed else 0
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 Written by runs/run_crossings.py (`make crossings`) on 2026-12-25; do not edit.
 Each block's shortest bench ran once at each corner below, sample 0 (no mismatch),
 with the blocks that signoff/sar10.toml simulates (drawn blocks extracted, the rest
-schematic). A bench that failed to run is shown with its exit code and its last lines.
+schematic). A bench that failed to run is shown with its exit code and its last lines;
+a bench that ran and missed a row keeps its figures, and the row reads missed below.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -16,119 +17,119 @@ schematic). A bench that failed to run is shown with its exit code and its last 
 
 | corner | case | settle_ns | imir_ua | ibias_sleep_na |
 |---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 250.76 | 1.8503 | 0.0018019 |
-| ff_lv_hot | ff_lv_hot | 239.21 | 2.3483 | 0.010934 |
-| ss_rc_low | ss_rc_low | 328.66 | 2.4057 | 0.0018019 |
-| ff_rc_high | ff_rc_high | 299.42 | 1.7953 | 0.010934 |
+| ss_hv_cold | ss_hv_cold | 254.5 | 1.85 | 0.001802 |
+| ff_lv_hot | ff_lv_hot | 242.4 | 2.348 | 0.01093 |
+| ss_rc_low | ss_rc_low | 329.4 | 2.406 | 0.001802 |
+| ff_rc_high | ff_rc_high | 304 | 1.795 | 0.01093 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row bias_settle, met on the schematic: 250.764 ns (at most 1000) at ss_hv_cold
-- ff_lv_hot: row bias_settle, met on the schematic: 239.209 ns (at most 1000) at ff_lv_hot
-- ss_rc_low: row bias_settle, met on the schematic: 328.662 ns (at most 1000) at ss_rc_low
-- ff_rc_high: row bias_settle, met on the schematic: 299.424 ns (at most 1000) at ff_rc_high
+- ss_hv_cold: row bias_settle, met on the schematic: 254.52 ns (at most 1000) at ss_hv_cold
+- ff_lv_hot: row bias_settle, met on the schematic: 242.356 ns (at most 1000) at ff_lv_hot
+- ss_rc_low: row bias_settle, met on the schematic: 329.4 ns (at most 1000) at ss_rc_low
+- ff_rc_high: row bias_settle, met on the schematic: 304.041 ns (at most 1000) at ff_rc_high
 
 ## sar10_refbuf: refbuf_loop
 
 | corner | case | phase_margin_deg | gbw_mhz |
 |---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 80.968 | 9.0842 |
-| ff_lv_hot | ff_lv_hot | 71.041 | 8.8035 |
-| ss_rc_low | ss_rc_low | 77.252 | 12.882 |
-| ff_rc_high | ff_rc_high | 75.541 | 5.7344 |
+| ss_hv_cold | ss_hv_cold | 79.34 | 8.652 |
+| ff_lv_hot | ff_lv_hot | 68.76 | 8.418 |
+| ss_rc_low | ss_rc_low | 75.07 | 12.23 |
+| ff_rc_high | ff_rc_high | 73.58 | 5.523 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row refbuf_phase_margin, met on the schematic: 80.9677 deg (at least 55) at ss_hv_cold
-- ff_lv_hot: row refbuf_phase_margin, met on the schematic: 71.041 deg (at least 55) at ff_lv_hot
-- ss_rc_low: row refbuf_phase_margin, met on the schematic: 77.2517 deg (at least 55) at ss_rc_low
-- ff_rc_high: row refbuf_phase_margin, met on the schematic: 75.5415 deg (at least 55) at ff_rc_high
+- ss_hv_cold: row refbuf_phase_margin, met on the schematic: 79.3426 deg (at least 55) at ss_hv_cold
+- ff_lv_hot: row refbuf_phase_margin, met on the schematic: 68.7629 deg (at least 55) at ff_lv_hot
+- ss_rc_low: row refbuf_phase_margin, met on the schematic: 75.0749 deg (at least 55) at ss_rc_low
+- ff_rc_high: row refbuf_phase_margin, met on the schematic: 73.5803 deg (at least 55) at ff_rc_high
 
 ## sar10_refbuf: refbuf_settle
 
 | corner | case | error_lsb | error_300ns_lsb | dip_mv |
 |---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 0.00028613 | 5.075e-05 | 475.43 |
-| ff_lv_hot | ff_lv_hot | 0.00067735 | 0.00070725 | 467 |
-| ss_rc_low | ss_rc_low | 0.0011212 | 0.0011819 | 458.84 |
-| ff_rc_high | ff_rc_high | 0.00033864 | 0.0010056 | 479.63 |
+| ss_hv_cold | ss_hv_cold | 9.2e-05 | 0.0003648 | 470.2 |
+| ff_lv_hot | ff_lv_hot | 0.0003844 | 0.0002479 | 462 |
+| ss_rc_low | ss_rc_low | 0.0008747 | 0.0008159 | 451.4 |
+| ff_rc_high | ff_rc_high | 3.9e-05 | 0.000442 | 476.4 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row refbuf_settle, met on the schematic: 0.000286129 LSB (at most 0.25) at ss_hv_cold
-- ff_lv_hot: row refbuf_settle, met on the schematic: 0.000677351 LSB (at most 0.25) at ff_lv_hot
-- ss_rc_low: row refbuf_settle, met on the schematic: 0.0011212 LSB (at most 0.25) at ss_rc_low
-- ff_rc_high: row refbuf_settle, met on the schematic: 0.000338636 LSB (at most 0.25) at ff_rc_high
+- ss_hv_cold: row refbuf_settle, met on the schematic: 9.19999e-05 LSB (at most 0.25) at ss_hv_cold
+- ff_lv_hot: row refbuf_settle, met on the schematic: 0.00038445 LSB (at most 0.25) at ff_lv_hot
+- ss_rc_low: row refbuf_settle, met on the schematic: 0.000874659 LSB (at most 0.25) at ss_rc_low
+- ff_rc_high: row refbuf_settle, met on the schematic: 3.89961e-05 LSB (at most 0.25) at ff_rc_high
 
 ## sar10_smp: smp_track
 
 | corner | case | error_lsb | attenuation |
 |---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 0.081505 | 0.45787 |
-| ff_lv_hot | ff_lv_hot | 0.10279 | 0.45604 |
-| ss_rc_low | ss_rc_low | 0.1288 | 0.45609 |
-| ff_rc_high | ff_rc_high | 0.06905 | 0.45783 |
+| ss_hv_cold | ss_hv_cold | 0.01872 | 0.4248 |
+| ff_lv_hot | ff_lv_hot | 0.5767 | 0.4155 |
+| ss_rc_low | ss_rc_low | 0.007684 | 0.4142 |
+| ff_rc_high | ff_rc_high | 0.2185 | 0.4256 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row smp_track, met on the schematic: 0.0815049 LSB (at most 0.25) at ss_hv_cold
-- ff_lv_hot: row smp_track, met on the schematic: 0.102793 LSB (at most 0.25) at ff_lv_hot
-- ss_rc_low: row smp_track, met on the schematic: 0.128803 LSB (at most 0.25) at ss_rc_low
-- ff_rc_high: row smp_track, met on the schematic: 0.0690498 LSB (at most 0.25) at ff_rc_high
+- ss_hv_cold: row smp_track, met on the schematic: 0.0187184 LSB (at most 0.25) at ss_hv_cold
+- ff_lv_hot: row smp_track, missed on the schematic: 0.576681 LSB (at most 0.25) at ff_lv_hot
+- ss_rc_low: row smp_track, met on the schematic: 0.00768364 LSB (at most 0.25) at ss_rc_low
+- ff_rc_high: row smp_track, met on the schematic: 0.218456 LSB (at most 0.25) at ff_rc_high
 
 ## sar10_dac: ladder_step
 
 | corner | case | step_lsb | gain | plate9_rise_mv | plate0_rise_mv |
 |---|---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 1.0511 | 0.87821 | -0.001229 | 0.00017971 |
-| ff_lv_hot | ff_lv_hot | 1.0584 | 0.86284 | -0.00069881 | 0.00056818 |
-| ss_rc_low | ss_rc_low | 1.0582 | 0.86199 | -0.025775 | -0.094884 |
-| ff_rc_high | ff_rc_high | 1.046 | 0.87876 | -0.001439 | -0.00020555 |
+| ss_hv_cold | ss_hv_cold | 0.9785 | 0.861 | 0.0007955 | 0.001236 |
+| ff_lv_hot | ff_lv_hot | 0.9829 | 0.8427 | 0.002905 | 0.002882 |
+| ss_rc_low | ss_rc_low | 0.9895 | 0.842 | -0.0481 | -0.2687 |
+| ff_rc_high | ff_rc_high | 0.9746 | 0.8615 | -0.0001167 | 6.859e-05 |
 
 ## sar10_comp: comp_delay
 
 | corner | case | decision_ns | comp_errors |
 |---|---|---|---|
-| ss_hv_cold | ss_hv_cold vcm=0.0 | 2.006 | 0 |
-| ss_hv_cold | ss_hv_cold vcm=0.25 | 2.1961 | 0 |
-| ss_hv_cold | ss_hv_cold vcm=0.5 | 2.628 | 0 |
-| ss_hv_cold | ss_hv_cold vcm=0.75 | 3.3853 | 0 |
-| ss_hv_cold | ss_hv_cold vcm=1.0 | 1.5975 | 0 |
-| ff_lv_hot | ff_lv_hot vcm=0.0 | 1.7368 | 0 |
-| ff_lv_hot | ff_lv_hot vcm=0.25 | 1.8655 | 0 |
-| ff_lv_hot | ff_lv_hot vcm=0.5 | 2.1266 | 0 |
-| ff_lv_hot | ff_lv_hot vcm=0.75 | 1.7527 | 0 |
-| ff_lv_hot | ff_lv_hot vcm=1.0 | 1.13 | 0 |
-| ss_rc_low | ss_rc_low vcm=0.0 | 2.6936 | 0 |
-| ss_rc_low | ss_rc_low vcm=0.25 | 3.2016 | 0 |
-| ss_rc_low | ss_rc_low vcm=0.5 | 5.1157 | 0 |
-| ss_rc_low | ss_rc_low vcm=0.75 | 4.2561 | 0 |
-| ss_rc_low | ss_rc_low vcm=1.0 | 1.6121 | 0 |
-| ff_rc_high | ff_rc_high vcm=0.0 | 1.5149 | 0 |
-| ff_rc_high | ff_rc_high vcm=0.25 | 1.5886 | 0 |
-| ff_rc_high | ff_rc_high vcm=0.5 | 1.7102 | 0 |
-| ff_rc_high | ff_rc_high vcm=0.75 | 1.6678 | 0 |
-| ff_rc_high | ff_rc_high vcm=1.0 | 1.1891 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.0 | 3.031 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.25 | 3.102 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.5 | 3.306 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.75 | 3.655 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_1.0 | 2.807 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.0 | 3.89 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.25 | 3.305 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.5 | 3.348 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.75 | 3.174 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_1.0 | 2.654 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.0 | 5.061 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.25 | 5.228 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.5 | 5.848 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.75 | 5.335 | 0 |
+| ss_rc_low | ss_rc_low_vcm_1.0 | 3.793 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.0 | 2.489 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.25 | 2.283 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.5 | 2.312 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.75 | 2.337 | 0 |
+| ff_rc_high | ff_rc_high_vcm_1.0 | 2.231 | 0 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row comp_decision_1mV, met on the schematic: 3.38534 ns (at most 50) at ss_hv_cold vcm=0.75; 5 values from 1.5975 to 3.3853
-- ff_lv_hot: row comp_decision_1mV, met on the schematic: 2.12656 ns (at most 50) at ff_lv_hot vcm=0.5; 5 values from 1.13 to 2.1266
-- ss_rc_low: row comp_decision_1mV, met on the schematic: 5.11573 ns (at most 50) at ss_rc_low vcm=0.5; 5 values from 1.6121 to 5.1157
-- ff_rc_high: row comp_decision_1mV, met on the schematic: 1.71016 ns (at most 50) at ff_rc_high vcm=0.5; 5 values from 1.1891 to 1.7102
+- ss_hv_cold: row comp_decision_1mV, met on the schematic: 3.65463 ns (at most 50) at ss_hv_cold vcm=0.75; 5 values from 2.8073 to 3.6546
+- ff_lv_hot: row comp_decision_1mV, met on the schematic: 3.8899 ns (at most 50) at ff_lv_hot vcm=0.0; 5 values from 2.6541 to 3.8899
+- ss_rc_low: row comp_decision_1mV, met on the schematic: 5.84814 ns (at most 50) at ss_rc_low vcm=0.5; 5 values from 3.7933 to 5.8481
+- ff_rc_high: row comp_decision_1mV, met on the schematic: 2.48928 ns (at most 50) at ff_rc_high vcm=0.0; 5 values from 2.2313 to 2.4893
 
 ## sar10_pwr: pd_current
 
 | corner | case | ipd_na | analog_na | vsw_2 |
 |---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | not printed | 1.733 | 0.047767 |
-| ff_lv_hot | ff_lv_hot | not printed | 1.8124 | 0.031226 |
-| ss_rc_low | ss_rc_low | not printed | 0.96421 | 0.039983 |
-| ff_rc_high | ff_rc_high | not printed | 1.508 | 0.034679 |
+| ss_hv_cold | ss_hv_cold | 2.042 | 2.042 | 0.04388 |
+| ff_lv_hot | ff_lv_hot | 3.54 | 3.54 | 0.02788 |
+| ss_rc_low | ss_rc_low | 1.305 | 1.305 | 0.03601 |
+| ff_rc_high | ff_rc_high | 2.072 | 2.072 | 0.03162 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row pd_current, met on the schematic: 1.733 nA (at most 200) at ss_hv_cold
-- ff_lv_hot: row pd_current, met on the schematic: 1.8124 nA (at most 200) at ff_lv_hot
-- ss_rc_low: row pd_current, met on the schematic: 0.9642 nA (at most 200) at ss_rc_low
-- ff_rc_high: row pd_current, met on the schematic: 1.508 nA (at most 200) at ff_rc_high
+- ss_hv_cold: row pd_current, met on the schematic: 2.0421 nA (at most 200) at ss_hv_cold
+- ff_lv_hot: row pd_current, met on the schematic: 3.54 nA (at most 200) at ff_lv_hot
+- ss_rc_low: row pd_current, met on the schematic: 1.3048 nA (at most 200) at ss_rc_low
+- ff_rc_high: row pd_current, met on the schematic: 2.0724 nA (at most 200) at ff_rc_high
