@@ -20,7 +20,7 @@ vddl   vddl  0  {vdd}
 vclk   clkp  0  pulse({vdd} 0 {tf0} 1n 1n {tck/2-1n} {tck})
 rclk   clkp  clk  100
 
-* inputs: bench source, kit poly resistor, 3.5 pF of kit MIM each (17 units, as top and topr)
+* inputs: bench source, kit poly resistor, 3.5 pF of kit MIM each (17 units, near top and topr)
 .param ts = 10n                         $ polarity flips 10 ns after each rising clk edge
 vsp    srcp  0  pwl(0 {vcm+od}  {1*tck+ts} {vcm+od}  {1*tck+ts+1n} {vcm-od}
 +                   {2*tck+ts} {vcm-od}  {2*tck+ts+1n} {vcm+od}

@@ -25,7 +25,7 @@ vddl   vddl  0  {vdd}
 vclk   clkp  0  pwl(0 {vdd}  5n {vdd}  6n 0  25n 0  26n {vdd}  442n {vdd}  443n 0)
 rclk   clkp  clk  100
 
-* inputs: held sources, kit poly resistor, 3.5 pF of kit MIM each (17 units, as top and topr)
+* inputs: held sources, kit poly resistor, 3.5 pF of kit MIM each (17 units, near top and topr)
 vsp    srcp  0  dc 0.5
 vsn    srcn  0  dc 0.5
 xrp    srcp  inp  0  sky130_fd_pr__res_high_po w=0.35 l=12      $ ~11 kOhm as comp_delay

@@ -71,10 +71,10 @@ XCc9  top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc10 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc11 top  vdac sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* matched side on topr, 17 units to vss
-* The comparator's kickback lands on top and topr alike; 17 units give topr the
-* capacitance top shows through Cc and the ladder, so the kick adds no offset
-* (convert offset -16, -10.2, -4.2 LSB at 21, 19.5, 18 units, tt, extracted).
+* matched side on topr, 16.5 units to vss
+* The comparator's kickback lands on top and topr alike; 16.5 units give topr about
+* the capacitance top shows through Ch, Cc and the ladder, so the kick adds little
+* offset (convert at tt, extracted: -16 LSB at 21 units, +1.9 LSB at 16.5).
 XCr0  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr1  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr2  topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -91,7 +91,7 @@ XCr12 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr13 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr14 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr15 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=5                                                        ; half unit
 
 * estimated wire loads
 * Bottom plates of Ch and Cc over substrate (about 1 % of 1.85 and 2.47 pF)

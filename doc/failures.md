@@ -156,6 +156,10 @@ differential step. A scratch deck of the comparator on the two summing nodes gav
 with 19.5 and 18 units (offsets -10.2 and -4.2 LSB). Convert then gave 0.69 LSB at ss_cold and
 1.32 LSB at ff_hot (offsets +5.8 and -9.0 LSB). The comparator benches' input loads follow at
 17 units.
+With the vcm drive and the comparator clocked in C10 as well, 17 units gave 1.008, 0.689 and
+1.5075 LSB at tt, ss_cold and ff_hot (the last over the 1.5 LSB limit, offset -9.3 LSB). 16 units
+gave 1.008, 0.926 and 1.422 LSB (offsets +9.7 at ss_cold, -3.3 at ff_hot); 16.5 units (one half unit of 10 x 5 um)
+gave 0.825 LSB at tt and 1.007 LSB at ff_hot (offsets +1.9 and -6.4 LSB), and stays.
 
 ## sar10_refbuf: vcm 50 to 80 mV high at the sampling instant; then a low-vt follower
 `signoff sim signoff/sar10.toml smp_track --corner ss_cold` on the passive vcm (2 x 200 kOhm,
