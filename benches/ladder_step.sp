@@ -4,12 +4,14 @@ ladder_step: sar10_dac codes 0, 511, 512, 1023, each after a ladder reset
 * ------------------------------------------------------------------------------
 * Four segments of tseg, one code each. In every segment rst is high with all
 * bits 0, falls, and 417 ns later the code is applied; vdac is read 400 ns on,
-* just before the bits return to 0. The reset lasts six time constants of the
-* top node's 1 MOhm hold, so that each code starts from the same state.
+* just before the bits return to 0. While rst is high a bench switch ties top
+* to vcm, as the sampler does in the converter, so that each code starts from
+* the same state; the 1 MOhm hold alone would need six of its 4 us time
+* constants for that.
 
 
 .param trise = 20n                      $ rst rises, bits already 0
-.param tfall = 24u                      $ rst falls
+.param tfall = 2u                       $ rst falls: bridge nodes and top reset
 .param tcode = {tfall+417n}             $ code applied
 .param tread = {tcode+400n}             $ vdac read
 .param tend  = {tcode+417n}             $ bits back to 0
@@ -79,6 +81,8 @@ ccomp  top 0    20f                     $ comparator input
 * top held at vcm: 1 MOhm of kit poly, 4 us with the load
 vcm    vcms  0  0.5
 xrcm   vcms  top  0  sky130_fd_pr__res_high_po w=0.35 l=1000
+srst   top   vcms  rst  0  swrst          $ bench reset of top while rst is high
+.model swrst sw vt=0.8 vh=0.1 ron=100 roff=1e13
 
 * lone unit: its own mismatch draw shows that the samples differ
 vunit  unit  0  pwl(0 0  {4*tseg} 1)
