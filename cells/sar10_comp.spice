@@ -29,11 +29,18 @@ xrna    dna  e    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.2
 xrnb    dnb  e    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   ; precharge to vdd
 
 * PMOS preamp: carries vcm 0 to 0.75 V
+* sp is held at vss while the comparator rests (xrsp, with the drains' reset):
+* a floating sp drifted by tens of mV after each swing of top and topr and
+* reached them again unequally through the pair's capacitance while they float
+* after their reset (smp_track 0.70 LSB at ff, 1.62 V, 85 C with the well on sp;
+* 0.46 at ss, 1.62 V, -20 C with the well on vdd and sp floating; 0.006 and
+* 0.008 with sp held). The pair's well is on vdd, so sp carries no well.
 xtp     sp   eb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   ; clocked tail
-xp1     dpa  inp  sp   sp   sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair: l=0.15 gives 10x the current of l=0.3 at vcm 0.5 V, ss_cold; w=320 for offset; well on source
-xp2     dpb  inn  sp   sp   sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair
+xp1     dpa  inp  sp   vdd  sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair: l=0.15 gives 10x the current of l=0.3 at vcm 0.5 V, ss_cold; w=320 for offset; well on vdd (see above)
+xp2     dpb  inn  sp   vdd  sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8  as=92.8  pd=640.6 ps=640.6   ; input pair
 xrpa    dpa  eb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge to vss
 xrpb    dpb  eb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge to vss
+xrsp    sp   eb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; sp to vss at rest: pair off, no current, no drift
 
 * integration capacitors: set gain and noise (4kT/(C dV gm/Id))
 xcdna   dna  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                ; 0.2 pF: preamp gain before the latch fires, and noise

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # sar10_comp.tcl  comparator layout from the kit's device generators
 # ------------------------------------------------------------------------------
-# Rows, top to bottom: integration capacitors; PMOS input pair (own well on sp);
+# Rows, top to bottom: integration capacitors; PMOS input pair (own well on vdd);
 # NMOS input pair; xca/xcb; xmra/xmrb; NMOS singles; PMOS singles.
 # Pairs: ABBA fingers, shorted end dummies; a-side nets left, b-side right.
 # Wires: m1 stubs, m2 rails and tracks, m3 trunks, m4 to the capacitor plates.
@@ -225,6 +225,8 @@ array set tx {
     e    12  eb   13  qb   14
 }
 set xv 25.2
+# the input pair's well trunk to vdd (m3), clear of the other trunks
+set xw 8.0
 array set tp {}
 
 # m2 rail at y joined to the net's trunk
@@ -266,7 +268,7 @@ foreach {net x} {dpa -18 dna -6 dnb 6 dpb 18} {
 R m3 [expr {-$xv - 0.2}] [expr {$yc - 5.2}] [expr {$xv + 0.2}] [expr {$yc + 5.2}]
 lappend tp(vss) $yc
 
-# PMOS input pair, 32 units of 10 um, well on sp
+# PMOS input pair, 32 units of 10 um, well on vdd (a trunk from the PMOS singles' rail)
 set abba8 {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A}
 set r [pair pfet 10 0.15 $abba8 sp inp inn dpa dpb 0 0 bottom]
 tie sp    [dict get $r s]  0
@@ -276,8 +278,7 @@ tie inp   [dict get $r ga] [dict get $r xl]
 tie inn   [dict get $r gb] [dict get $r xr]
 R nwell -16.7 -5.6 16.7 7.1
 tap n -15.5 15.5 6.5
-V12 -1 6.5
-lappend tp(sp) 6.5
+V12 $xw 6.5
 
 # NMOS input pair, 16 units of 4 um
 set abba4 {A B B A A B B A A B B A A B B A}
@@ -379,6 +380,29 @@ tracks $ys
 set yr [dict get $ys rail]
 tap n -9.9 9.9 $yr
 R nwell -10.7 [expr {$yr - 0.6}] 10.7 [expr {$yb + 4.5}]
+V12 $xw $yr
+R m3 [expr {$xw - 0.2}] [expr {$yr - 0.2}] [expr {$xw + 0.2}] 6.7
+
+# xrsp: sp to vss at rest, nfet 0.5/0.15 right of the PMOS singles' well; left
+# strip to the row's sp track, right strip by m2 to the vss trunk, gate to eb's
+# track above the row
+set xk 12.6
+put [devcell nfet 0.5 0.15 1 1 0] $xk [expr {$yb + 0.25 + 0.155}]
+set ysp [dict get $ys b:sp]
+set xks [expr {$xk - 0.22}]
+R m1 [expr {$xks - 0.115}] [expr {$yb + 0.1}] [expr {$xks + 0.115}] $ysp
+V1 $xks $ysp
+R m2 7.5 [expr {$ysp - 0.19}] [expr {$xks + 0.2}] [expr {$ysp + 0.19}]
+set xkv [expr {$xk + 0.22}]
+set ykv [dict get $ys b:cenb]
+R m1 [expr {$xkv - 0.115}] [expr {$yb + 0.1}] [expr {$xkv + 0.115}] $ykv
+V1 $xkv $ykv
+R m2 [expr {$xkv - 0.2}] [expr {$ykv - 0.19}] [expr {$xv + 0.2}] [expr {$ykv + 0.19}]
+V2 $xv $ykv
+lappend tp(vss) $ykv
+set yke [dict get $ys t:eb]
+R m1 [expr {$xk - 0.115}] [expr {$yb + 0.5 + [padhi nfet] - 0.05}] [expr {$xk + 0.115}] $yke
+V1 $xk $yke
 
 # trunks
 foreach net [array names tp] {
