@@ -93,6 +93,15 @@ XCr14 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr15 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=5                                                        ; half unit
 
+* designed offset on topr
+* holdg rises from vss to vdd as the hold phase begins, after zero has let topr
+* float, and lifts topr by about 15 fF * vdd / 3.9 pF = 6.9 mV at 1.8 V, about
+* +16 LSB at vin; it falls in the next S while zero holds topr at vcm. The
+* converter's own offset (kickback and injection, -6 LSB at ff_hot) and the
+* comparator's mismatch (to 3.7 mV, about 8 LSB) would otherwise put a 0.0 V
+* input below code 0; full scale loses the same 16 LSB, 17 mV.
+XCo   topr holdg sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6                                                    ; 15 fF
+
 * estimated wire loads
 * Bottom plates of Ch and Cc over substrate (about 1 % of 1.85 and 2.47 pF)
 * and the summing-node routes.
