@@ -65,14 +65,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations run beside the converter's, whose whole-converter
-# benches are the longest path; their logs are printed once all have ended.
+# benches are the longest path: at a lower priority (nice 5), so that the converter's
+# runs keep most of a core each while all are busy. Their logs are printed once all
+# have ended.
 BLOCK_CONFIGS := $(filter-out signoff/sar10.toml,$(CONFIGS))
 BLOCK_JOBS    ?= 2
 
 signoff: build
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
-	    signoff run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    nice -n 5 signoff run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \
 	signoff run signoff/sar10.toml -j $(JOBS) || status=1; \
