@@ -197,3 +197,38 @@ it idled about 4 us before the first frame and 2 us between frames, so the first
 was larger. Fix: the comparator decides in every cycle but S while enabled, in C10 and in the
 start-up cycle too (sar10_ctrl, cen), so every C0 follows one idle cycle. The same run then
 gave codes 902, 902, 902, 902 and 3.66 us.
+
+## sar10_comp: smp_track over 0.25 LSB at the crossings from the floating PMOS tail sp
+runs/crossings.md (make crossings, 2026-12-25) gave smp_track 0.577 LSB at ff_lv_hot (ff,
+1.62 V, 85 C, R and C low) against 0.25; the same bench with topr at 16.5 units gave 0.701
+(`signoff sim runs/crossings.toml smp_track --corner ff_lv_hot`, ladder and comparator
+extracted). Saving top, topr and the comparator's tails in a scratch copy of that deck showed
+top and topr both rising by about 2 mV in the 823 ns between their release and the read in the
+frame after a full-scale step, and staying within 2 uV in the frame with the long sampling
+phase; the PMOS tail node sp, which floated while the comparator rested, rose from 294 to
+324 mV in the same time, back towards 357 mV after top had been near 84 mV one cycle earlier
+and had pulled it down through the pair. Cause: sp's slow drift reached top and topr through the
+capacitance of the 640 um pair, unequally, since their own capacitances differ. The same node
+was the cause of the first frame's larger kick after a wake (note above).
+First fix: the pair's well on vdd instead of sp, to take the gate-to-well capacitance off sp.
+smp_track at ff_lv_hot went to 0.163 LSB and comp_offset_cm at ff_hot from 1.055 to 0.898 mV,
+but the crossings run after it gave 0.387 LSB at ss_hv_cold and 0.456 at ss_rc_low (0.019 and
+0.008 before): with less capacitance on it, sp followed top's swings more and then discharged
+through the pair after the hold began (791 to 668 mV in 400 ns at ss_rc_low).
+Fix: sp is held at vss while the comparator rests (xrsp, 0.5/0.15 um, gate eb, with the drains'
+reset), so the pair is off with no current and sp has one state at every release; the well stays
+on vdd. Scratch copies of the crossing decks with that device added to the extracted comparator
+gave 0.0062 LSB at ff_lv_hot and 0.0083 at ss_rc_low. Drawn in layout/sar10_comp.tcl right of
+the PMOS singles' well; sar10_comp.toml: DRC and LVS clean (44 devices), comp_decision_1mV
+7.76 ns at ss_cold, the planted fault caught.
+
+## sar10_smp: a 0.0 V input below code 0 at ff_hot
+runs/convert_sample.md (make convert-sample, ff_hot, comparator sample 18, topr at 17 units):
+the converter's own offset was -5.2 LSB at ff_hot without mismatch and -3.0 LSB on sample 18,
+so 0.0 V converted to code 0 and sat off the line through the other seven inputs by 5.2 and 3.0
+LSB. The offset comes from the comparator's kickback and the switches' injection on top and
+topr and moves with the corner (+1.9 LSB at tt and -6.4 LSB at ff_hot with topr at 16.5 units),
+and the comparator's mismatch adds up to 3.7 mV (about 8 LSB) over the 20 comp_offset samples.
+Fix: a designed offset of about +16 LSB, a 15 fF capacitor from the hold gate signal to topr,
+which lifts topr once it floats, so that 0.0 V lands above code 0 at every corner and sample;
+full scale loses the same 17 mV (limit 1.01 V).

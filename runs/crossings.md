@@ -65,71 +65,71 @@ Rows of this bench judged at these corners:
 
 | corner | case | error_lsb | attenuation |
 |---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 0.01872 | 0.4248 |
-| ff_lv_hot | ff_lv_hot | 0.5767 | 0.4155 |
-| ss_rc_low | ss_rc_low | 0.007684 | 0.4142 |
-| ff_rc_high | ff_rc_high | 0.2185 | 0.4256 |
+| ss_hv_cold | ss_hv_cold | 0.01926 | 0.4334 |
+| ff_lv_hot | ff_lv_hot | 0.005929 | 0.4231 |
+| ss_rc_low | ss_rc_low | 0.008373 | 0.4244 |
+| ff_rc_high | ff_rc_high | 0.01263 | 0.4323 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row smp_track, met on the schematic: 0.0187184 LSB (at most 0.25) at ss_hv_cold
-- ff_lv_hot: row smp_track, missed on the schematic: 0.576681 LSB (at most 0.25) at ff_lv_hot
-- ss_rc_low: row smp_track, met on the schematic: 0.00768364 LSB (at most 0.25) at ss_rc_low
-- ff_rc_high: row smp_track, met on the schematic: 0.218456 LSB (at most 0.25) at ff_rc_high
+- ss_hv_cold: row smp_track, met on the schematic: 0.019264 LSB (at most 0.25) at ss_hv_cold
+- ff_lv_hot: row smp_track, met on the schematic: 0.00592871 LSB (at most 0.25) at ff_lv_hot
+- ss_rc_low: row smp_track, met on the schematic: 0.00837342 LSB (at most 0.25) at ss_rc_low
+- ff_rc_high: row smp_track, met on the schematic: 0.0126274 LSB (at most 0.25) at ff_rc_high
 
 ## sar10_dac: ladder_step
 
 | corner | case | step_lsb | gain | plate9_rise_mv | plate0_rise_mv |
 |---|---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 0.9785 | 0.861 | 0.0007955 | 0.001236 |
-| ff_lv_hot | ff_lv_hot | 0.9829 | 0.8427 | 0.002905 | 0.002882 |
-| ss_rc_low | ss_rc_low | 0.9895 | 0.842 | -0.0481 | -0.2687 |
-| ff_rc_high | ff_rc_high | 0.9746 | 0.8615 | -0.0001167 | 6.859e-05 |
+| ss_hv_cold | ss_hv_cold | 0.9752 | 0.861 | 0.001629 | 0.00123 |
+| ff_lv_hot | ff_lv_hot | 0.9832 | 0.8427 | -0.005074 | -0.002604 |
+| ss_rc_low | ss_rc_low | 0.9921 | 0.842 | -0.04303 | -0.2549 |
+| ff_rc_high | ff_rc_high | 0.9696 | 0.8615 | 2.991e-06 | 0.0003455 |
 
 ## sar10_comp: comp_delay
 
 | corner | case | decision_ns | comp_errors |
 |---|---|---|---|
-| ss_hv_cold | ss_hv_cold_vcm_0.0 | 3.031 | 0 |
-| ss_hv_cold | ss_hv_cold_vcm_0.25 | 3.102 | 0 |
-| ss_hv_cold | ss_hv_cold_vcm_0.5 | 3.306 | 0 |
-| ss_hv_cold | ss_hv_cold_vcm_0.75 | 3.655 | 0 |
-| ss_hv_cold | ss_hv_cold_vcm_1.0 | 2.807 | 0 |
-| ff_lv_hot | ff_lv_hot_vcm_0.0 | 3.89 | 0 |
-| ff_lv_hot | ff_lv_hot_vcm_0.25 | 3.305 | 0 |
-| ff_lv_hot | ff_lv_hot_vcm_0.5 | 3.348 | 0 |
-| ff_lv_hot | ff_lv_hot_vcm_0.75 | 3.174 | 0 |
-| ff_lv_hot | ff_lv_hot_vcm_1.0 | 2.654 | 0 |
-| ss_rc_low | ss_rc_low_vcm_0.0 | 5.061 | 0 |
-| ss_rc_low | ss_rc_low_vcm_0.25 | 5.228 | 0 |
-| ss_rc_low | ss_rc_low_vcm_0.5 | 5.848 | 0 |
-| ss_rc_low | ss_rc_low_vcm_0.75 | 5.335 | 0 |
-| ss_rc_low | ss_rc_low_vcm_1.0 | 3.793 | 0 |
-| ff_rc_high | ff_rc_high_vcm_0.0 | 2.489 | 0 |
-| ff_rc_high | ff_rc_high_vcm_0.25 | 2.283 | 0 |
-| ff_rc_high | ff_rc_high_vcm_0.5 | 2.312 | 0 |
-| ff_rc_high | ff_rc_high_vcm_0.75 | 2.337 | 0 |
-| ff_rc_high | ff_rc_high_vcm_1.0 | 2.231 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.0 | 3.44 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.25 | 3.666 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.5 | 4.021 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_0.75 | 4.486 | 0 |
+| ss_hv_cold | ss_hv_cold_vcm_1.0 | 2.869 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.0 | 3.537 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.25 | 3.56 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.5 | 3.764 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_0.75 | 3.301 | 0 |
+| ff_lv_hot | ff_lv_hot_vcm_1.0 | 2.68 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.0 | 5.786 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.25 | 6.268 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.5 | 7.323 | 0 |
+| ss_rc_low | ss_rc_low_vcm_0.75 | 5.786 | 0 |
+| ss_rc_low | ss_rc_low_vcm_1.0 | 3.832 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.0 | 2.43 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.25 | 2.454 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.5 | 2.579 | 0 |
+| ff_rc_high | ff_rc_high_vcm_0.75 | 2.655 | 0 |
+| ff_rc_high | ff_rc_high_vcm_1.0 | 2.284 | 0 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row comp_decision_1mV, met on the schematic: 3.65463 ns (at most 50) at ss_hv_cold vcm=0.75; 5 values from 2.8073 to 3.6546
-- ff_lv_hot: row comp_decision_1mV, met on the schematic: 3.8899 ns (at most 50) at ff_lv_hot vcm=0.0; 5 values from 2.6541 to 3.8899
-- ss_rc_low: row comp_decision_1mV, met on the schematic: 5.84814 ns (at most 50) at ss_rc_low vcm=0.5; 5 values from 3.7933 to 5.8481
-- ff_rc_high: row comp_decision_1mV, met on the schematic: 2.48928 ns (at most 50) at ff_rc_high vcm=0.0; 5 values from 2.2313 to 2.4893
+- ss_hv_cold: row comp_decision_1mV, met on the schematic: 4.48567 ns (at most 50) at ss_hv_cold vcm=0.75; 5 values from 2.8686 to 4.4857
+- ff_lv_hot: row comp_decision_1mV, met on the schematic: 3.76416 ns (at most 50) at ff_lv_hot vcm=0.5; 5 values from 2.6805 to 3.7642
+- ss_rc_low: row comp_decision_1mV, met on the schematic: 7.32304 ns (at most 50) at ss_rc_low vcm=0.5; 5 values from 3.8323 to 7.323
+- ff_rc_high: row comp_decision_1mV, met on the schematic: 2.65521 ns (at most 50) at ff_rc_high vcm=0.75; 5 values from 2.2838 to 2.6552
 
 ## sar10_pwr: pd_current
 
 | corner | case | ipd_na | analog_na | vsw_2 |
 |---|---|---|---|---|
-| ss_hv_cold | ss_hv_cold | 2.042 | 2.042 | 0.04388 |
-| ff_lv_hot | ff_lv_hot | 3.54 | 3.54 | 0.02788 |
-| ss_rc_low | ss_rc_low | 1.305 | 1.305 | 0.03601 |
-| ff_rc_high | ff_rc_high | 2.072 | 2.072 | 0.03162 |
+| ss_hv_cold | ss_hv_cold | 2.187 | 2.187 | 0.04011 |
+| ff_lv_hot | ff_lv_hot | 2.564 | 2.564 | 0.02676 |
+| ss_rc_low | ss_rc_low | 0.5085 | 0.5085 | 0.03298 |
+| ff_rc_high | ff_rc_high | 1.529 | 1.529 | 0.03024 |
 
 Rows of this bench judged at these corners:
 
-- ss_hv_cold: row pd_current, met on the schematic: 2.0421 nA (at most 200) at ss_hv_cold
-- ff_lv_hot: row pd_current, met on the schematic: 3.54 nA (at most 200) at ff_lv_hot
-- ss_rc_low: row pd_current, met on the schematic: 1.3048 nA (at most 200) at ss_rc_low
-- ff_rc_high: row pd_current, met on the schematic: 2.0724 nA (at most 200) at ff_rc_high
+- ss_hv_cold: row pd_current, met on the schematic: 2.1866 nA (at most 200) at ss_hv_cold
+- ff_lv_hot: row pd_current, met on the schematic: 2.564 nA (at most 200) at ff_lv_hot
+- ss_rc_low: row pd_current, met on the schematic: 0.5085 nA (at most 200) at ss_rc_low
+- ff_rc_high: row pd_current, met on the schematic: 1.5286 nA (at most 200) at ff_rc_high
