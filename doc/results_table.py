@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results_table.py  README results table from sign-off runs
+# ------------------------------------------------------------------------------
+"""Print the README's results table (Markdown) from the figures of sign-off runs.
+
+    python3 doc/results_table.py build/signoff [sar10 sar10_dac sar10_comp]
+
+Reads NAME/report.json and NAME/spec/values.csv under the folder for each
+configuration, and the rows' limits from signoff/NAME.toml and the files it
+includes. One line a row: its limit, the figure at tt, ss_cold and ff_hot (the
+range over mismatch samples or swept points where there are several), whether
+the netlist was extracted from the layout or the schematic, and the status that
+the run gave. Rows the run could not measure are printed with its text.
+"""
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def limits(config):
+    """Row name -> (min, max, unit, stretch) from a configuration and its includes."""
+    data = tomllib.loads(Path(config).read_text())
+    found = {}
+    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        found.update(limits(include))
+    for row in data.get("spec", []):
+        found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+    return found
+
+
+def limit_text(low, high, unit):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if high is not None:
+        return f"<= {high:g}{unit}"
+    if low is not None:
+        return f">= {low:g}{unit}"
+    return ""
+
+
+def figure(values):
+    values = sorted(values)
+    text = lambda v: f"{v:.4g}"
+    if len(values) == 1 or values[0] == values[-1]:
+        return text(values[0])
+    return f"{text(values[0])} to {text(values[-1])}"
+
+
+def table(folder, names):
+    lines = ["| Configuration | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        report = json.loads((folder / name / "report.json").read_text())
+        rows = limits(f"signoff/{name}.toml")
+        values = {}
+        netlists = {}
+        path = folder / name / "spec" / "values.csv"
+        if path.exists():
+            with path.open() as handle:
+                for record in csv.DictReader(handle):
+                    corner = record["where"].split()[0]
+                    values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+                    netlists.setdefault(record["row"], set()).add(record["netlist"])
+        items = report["checks"].get("spec", {}).get("items", [])
+        for item in items:
+            row = item["name"]
+            if row not in rows:
+                continue
+            low, high, unit, stretch = rows[row]
+            cells = [figure(values[row][c]) if c in values.get(row, {}) else "" for c in CORNERS]
+            kinds = {"layout": "extracted", "schematic": "schematic"}
+            netlist = ", ".join(sorted(kinds.get(n, n) for n in netlists.get(row, set())))
+            status = item["status"]
+            if not values.get(row):
+                status = f"{status}: {item['text']}"
+            label = f"{row} (stretch)" if stretch else row
+            lines.append(f"| {name} | {label} | {limit_text(low, high, unit)} | " + " | ".join(cells)
+                         + f" | {netlist} | {status} |")
+    for name in names:
+        report = json.loads((folder / name / "report.json").read_text())
+        for key, value in sorted(report.get("figures", {}).items()):
+            if key.endswith("area_um2"):
+                lines.append(f"\nArea {key.split('.')[0]}: {value:,.1f} um2 ({name} run).")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) < 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(sys.argv[1])
+    names = sys.argv[2:] or ["sar10", "sar10_dac", "sar10_comp"]
+    print(table(folder, names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
