@@ -22,6 +22,18 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+def row_figures(config):
+    """Row name -> figure (BENCH.NAME) from a configuration and its includes."""
+    data = tomllib.loads(Path(config).read_text())
+    found = {}
+    include = data.get("include", [])
+    for each in [include] if isinstance(include, str) else include:
+        found.update(row_figures(each))
+    for row in data.get("spec", []):
+        found[row["name"]] = row["figure"]
+    return found
+
+
 def limits(config):
     """Row name -> (min, max, unit, stretch) from a configuration and its includes."""
     data = tomllib.loads(Path(config).read_text())
@@ -44,6 +56,30 @@ def limit_text(low, high, unit):
     return ""
 
 
+def drawn_cells(config):
+    """Cells that a configuration simulates from their extracted layout."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    if "layout" in library:
+        return set(library.get("cells", []))
+    return {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+
+
+def netlist_of(folder, bench, drawn):
+    """Which of a bench's subcircuits are extracted, from its first run's netlist."""
+    runs = sorted(p for p in (folder / "spec" / bench).glob("*") if (p / "cells.spice").exists())
+    if not runs:
+        return ""
+    names = {line.split()[1] for line in (runs[0] / "cells.spice").read_text().splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    extracted = sorted(names & drawn)
+    if not extracted:
+        return "schematic"
+    if names - drawn:
+        return "extracted " + ", ".join(extracted) + "; rest schematic"
+    return "extracted"
+
+
 def figure(values):
     values = sorted(values)
     text = lambda v: f"{v:.4g}"
@@ -58,15 +94,15 @@ def table(folder, names):
     for name in names:
         report = json.loads((folder / name / "report.json").read_text())
         rows = limits(f"signoff/{name}.toml")
+        drawn = drawn_cells(f"signoff/{name}.toml")
+        figures = row_figures(f"signoff/{name}.toml")
         values = {}
-        netlists = {}
         path = folder / name / "spec" / "values.csv"
         if path.exists():
             with path.open() as handle:
                 for record in csv.DictReader(handle):
                     corner = record["where"].split()[0]
                     values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-                    netlists.setdefault(record["row"], set()).add(record["netlist"])
         items = report["checks"].get("spec", {}).get("items", [])
         for item in items:
             row = item["name"]
@@ -74,8 +110,7 @@ def table(folder, names):
                 continue
             low, high, unit, stretch = rows[row]
             cells = [figure(values[row][c]) if c in values.get(row, {}) else "" for c in CORNERS]
-            kinds = {"layout": "extracted", "schematic": "schematic"}
-            netlist = ", ".join(sorted(kinds.get(n, n) for n in netlists.get(row, set())))
+            netlist = netlist_of(folder / name, figures[row].split(".")[0], drawn) if row in figures else ""
             status = item["status"]
             if not values.get(row):
                 status = f"{status}: {item['text']}"

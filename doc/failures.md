@@ -232,3 +232,11 @@ and the comparator's mismatch adds up to 3.7 mV (about 8 LSB) over the 20 comp_o
 Fix: a designed offset of about +16 LSB, a 15 fF capacitor from the hold gate signal to topr,
 which lifts topr once it floats, so that 0.0 V lands above code 0 at every corner and sample;
 full scale loses the same 17 mV (limit 1.01 V).
+
+## signoff/sar10.toml: comp_offset judged at tt only
+The CI run of 2026-12-25 on 0ef69be printed comp_offset and comp_offset_cm from 20 samples at
+tt alone: the two rows had samples but no corners, and a project row without corners runs
+at tt. The offset figures at ss_cold and ff_hot (ff_hot: 3.70 and 0.967 mV on sample 18)
+had come only from `signoff sim ... comp_offset --corner ...` runs, and the earlier pending
+row on comp_offset_cm at ff_hot could not have been judged by CI. Fix: both rows list the
+three corners.
