@@ -62,7 +62,7 @@ def main():
     axes[4].set_yticks([])
     axes[4].legend(loc="upper right", fontsize=8, ncol=4)
     axes[4].set_xlabel("time from the sampling instant (us)")
-    axes[0].set_title(f"sar10 at tt, schematic: vin = {shown.vin:.3f} V, code {shown.code}", fontsize=10)
+    axes[0].set_title(f"sar10 at tt, ladder and comparator extracted: vin = {shown.vin:.3f} V, code {shown.code}", fontsize=10)
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
     print(f"{picture}: vin {shown.vin:.4f} V, code {shown.code}")

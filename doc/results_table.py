@@ -9,9 +9,10 @@
 Reads NAME/report.json and NAME/spec/values.csv under the folder for each
 configuration, and the rows' limits from signoff/NAME.toml and the files it
 includes. One line a row: its limit, the figure at tt, ss_cold and ff_hot (the
-range over mismatch samples or swept points where there are several), whether
-the netlist was extracted from the layout or the schematic, and the status that
-the run gave. Rows the run could not measure are printed with its text.
+range over mismatch samples or swept points where there are several), which of
+the bench's subcircuits were extracted from their layout (read from the first
+run's cells.spice) and the status that the run gave. Rows the run could not
+measure are printed with its text.
 """
 import csv
 import json
