@@ -8,9 +8,12 @@ bottom-plate sampling, so every final comparator decision is taken near vcm. Eve
 analog block is hand-written SPICE on the sky130 kit's devices, and the conversion
 control is synthesisable SystemVerilog mapped onto sky130_fd_sc_hd cells.
 
-This is the first cut: the whole converter at transistor level on the schematic. No
-block is drawn yet, and the model, the measurement code, the logic's own bench and flow
-and the datasheet are still to come (see section 4).
+The whole converter runs at transistor level. The C-2C ladder with its drivers and node
+resets (sar10_dac) and the comparator (sar10_comp) are drawn in Magic from the kit's device
+generators, DRC and LVS clean, and every row that uses them is simulated on their extracted
+netlists; the other analog blocks are schematics with estimated wire loads. The model, the
+measurement code, the logic's own bench and flow and the datasheet are still to come
+(section 5).
 
 ## 1. Block diagram
 
@@ -43,11 +46,11 @@ The figure below shows the blocks and the signals between them.
 |---|---|---|
 | sar10_pwr | cells/sar10_pwr.spice | long-channel PMOS header to vdd_sw, always-on pd buffer, output clamps, rst_n held until the rail is up |
 | sar10_bias | cells/sar10_bias.spice | NMOS mirror from the ibias pin, path opened in sleep |
-| sar10_refbuf | cells/sar10_refbuf.spice | two-stage Miller op-amp with poly nulling resistor as vrp follower, vcm from a poly divider |
-| sar10_smp | cells/sar10_smp.spice | bootstrapped NMOS input switch, Ch (9 units), Cc (11 units), matched topr side (20 units), vcm and bottom-plate switches |
-| sar10_dac | cells/sar10_dac.spice | C-2C ladder with scaled top stages, PMOS and NMOS drivers, node reset switches, estimated plate parasitics and their compensation (typed out by cells/gen_sar10_dac.py) |
-| sar10_comp | cells/sar10_comp.spice | double-tail latched comparator with NMOS and PMOS input pairs and an SR latch |
-| sar10_ctrl | rtl/sar10_ctrl.sv | frame S, C0 to C10, N flip-flops with OR-gate memorisation, start-up count, eoc |
+| sar10_refbuf | cells/sar10_refbuf.spice | two-stage Miller op-amp with poly nulling resistor as vrp follower; vcm from a poly divider through a flipped voltage follower with an NMOS source follower for the sourcing half, biased by a replica diode on the divider tap |
+| sar10_smp | cells/sar10_smp.spice | bootstrapped NMOS input switch, Ch (9 units), Cc (12 units), topr side of 16.5 units (balances the comparator's kickback) with a 15 fF designed offset of about +16 LSB, vcm and bottom-plate switches |
+| sar10_dac | cells/sar10_dac.spice, layout/sar10_dac.tcl | C-2C ladder with scaled top stages, two CMOS transmission gates a driver with local non-overlapping gate signals, node reset switches; the plate parasitic is compensated by a metal-2 shield under the bridge plates split between vdac and vss (schematic estimate typed out by cells/gen_sar10_dac.py; drawn and extracted in layout) |
+| sar10_comp | cells/sar10_comp.spice, layout/sar10_comp.tcl | double-tail latched comparator with NMOS (64 um) and PMOS (320 um, well on vdd) input pairs, sized for offset, and an SR latch |
+| sar10_ctrl | rtl/sar10_ctrl.sv | frame S, C0 to C10, N flip-flops with OR-gate memorisation, start-up count, eoc; the comparator is clocked in every cycle but S while enabled |
 | sar10 | top/sar10.spice | the blocks wired, with the synthesised logic netlist |
 
 A conversion takes 12 cycles of the 1.2 MHz clock. The sampling instant is the falling
@@ -55,65 +58,128 @@ clock edge inside S, where zero and rst open. The MSB trial is set on the rising
 that ends S, and each later rising edge takes the comparator's decision. The code is
 presented on d[9:0] with eoc high for one cycle. A frame that has started always
 finishes, even if en falls during it. The full-scale input is G * vrp * Cc / Ch, where G
-is the ladder's output gain into the sampler (about 0.865).
+is the ladder's output gain into the sampler (0.853 at tt on the extracted ladder, from
+ladder_step), less a designed offset of about +16 LSB: a 15 fF capacitor from the hold
+gate lifts topr as the hold phase begins, so that a 0.0 V input converts above code 0 at
+every corner and with the comparator's mismatch.
 
-The plot below shows one conversion at tt from the convert run (schematic, vin =
-0.706 V, code 688). Its generator is doc/plot_convert.py.
+The plot below shows one conversion at tt from the convert run of `make test` in the CI
+run of 2026-12-25 on commit 0ef69be (ladder and comparator extracted, the other blocks
+schematic; vin = 0.706 V, code 692). Its generator is doc/plot_convert.py.
 
 ![Conversion at tt](doc/convert_tt.png)
 
 ## 2. Results
 
-The table gives every row of the sign-off configuration with its figure at each corner.
-All figures come from the sign-off run of 2026-12-24 (`signoff run
-signoff/sar10.toml`), at transistor level on the schematic with estimated wire loads.
-No figure comes from an extracted layout or from the model yet. The corners are tt
-(1.8 V, 25 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The table below gives every row of the three sign-off configurations with its figure at
+each corner. It was printed by doc/results_table.py from the sign-off runs of `make test`
+in the CI run of 2026-12-25 on commit 87808d2 (`.ci/run` on a clean clone). Wherever a
+bench uses them, the ladder (sar10_dac) and the comparator (sar10_comp) are simulated from
+their extracted layouts (capacitance only), and the other blocks from their schematics with
+estimated wire loads; the Netlist column names the extracted subcircuits of each row's
+bench, and "rest schematic" covers the other blocks, the logic netlist and any kit cell that
+loads an output. No figure comes from the model yet. The rows marked fail stand in
+signoff/pending as not built, so the run ends in SIGNOFF OPEN. The corners are tt (1.8 V, 25 C), ss_cold
+(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A range is over the
+20 fixed-seed mismatch samples of a row that has them (ladder_step, comp_offset) or over a
+bench's swept points (comp_decision_1mV over vcm 0 to 1.0 V, pd_current over vin).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| convert_typical, worst code from the 8-point line | <= 1.5 LSB | 0.39 | | | met |
-| convert_corners | <= 1.5 LSB | 0.39 | 0.86 | 0.01 | met |
-| full_scale_input (project row, R2) | >= 1.01 V | 1.050 | 1.051 | 1.048 | met |
-| ladder_step_511_512, 20 mismatch samples | 0.1 to 1.9 LSB | 0.963 to 1.092 | 0.977 to 1.105 | 0.955 to 1.085 | met |
-| refbuf_phase_margin, worst ladder code | >= 55 deg | 77.2 | 82.4 | 72.1 | met |
-| wake_to_valid_sample | <= 5 us | 3.66 | 3.66 | 3.66 | met |
-| wake_stretch (stretch) | <= 2 us | 3.66 | 3.66 | 3.66 | missed, pending |
-| comp_decision_1mV, vcm 0 to 1.0 V | <= 50 ns | | 1.80 to 6.32 | | met |
-| pd_current, vin 0, 0.5 and 1.0 V | <= 200 nA | | | 3.0 | met |
-| active_power | <= 200 uW | 123.2 | | | met |
-| smp_track (project row, R4) | <= 0.25 LSB | | 0.111 | | met |
-| refbuf_settle (project row, R8) | <= 0.25 LSB | | 0.0007 | | met |
-| bias_settle (project row, start-up) | <= 1000 ns | 240 | 442 | 205 | met |
-| sndr, sndr_stretch | >= 54 dB, 58 dB | | | | not built (model) |
-| model_agreement | <= 1 LSB | | | | not built (model) |
-| logic bench and flow rows | | | | | not built |
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| sar10 | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8833 to 1.068 | 0.8774 to 1.06 | 0.8827 to 1.061 | extracted | pass |
+| sar10 | refbuf_phase_margin | >= 55 deg | 74.25 | 80.44 | 68.64 | extracted sar10_dac; rest schematic | pass |
+| sar10 | wake_to_valid_sample | <= 5 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | comp_decision_1mV | <= 50 ns |  | 3.928 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
+| sar10 | pd_current | <= 200 nA |  |  | 2.941 | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | active_power | <= 200 uW | 148.8 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | sndr | >= 54 dB |  |  |  |  | fail: there is no [[bench]] named model_sndr yet |
+| sar10 | model_agreement | <= 1 LSB |  |  |  |  | fail: there is no [[bench]] named agreement yet |
+| sar10 | convert_typical | <= 1.5 LSB | 0.5646 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | convert_corners | <= 1.5 LSB | 0.5646 | 0.4666 | 0.4052 | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | logic_bench_failures | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_bench yet |
+| sar10 | logic_reset_unknowns | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_bench yet |
+| sar10 | logic_route_violations | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
+| sar10 | logic_slack_slow | >= 0 ns |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
+| sar10 | logic_slack_fast | >= 0 ns |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
+| sar10 | full_scale_input | >= 1.01 V | 1.054 | 1.061 | 1.048 | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | smp_track | <= 0.25 LSB |  | 0.1539 |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | refbuf_settle | <= 0.25 LSB |  | 0.000461 |  | extracted sar10_dac; rest schematic | pass |
+| sar10 | bias_settle | <= 1000 ns | 243.8 | 443.3 | 209.3 | schematic | pass |
+| sar10 | comp_offset | <= 4.5 mV | 0.2197 to 2.808 | 0.4248 to 2.271 | 0.05371 to 3.696 | extracted sar10_comp; rest schematic | pass |
+| sar10 | comp_offset_cm | <= 1 mV | 0.01953 to 0.8789 | 0.01953 to 0.7715 | 0.009766 to 0.9668 | extracted sar10_comp; rest schematic | pass |
+| sar10_dac | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8833 to 1.068 | 0.8774 to 1.06 | 0.8827 to 1.061 | extracted | pass |
+| sar10_comp | comp_decision_1mV | <= 50 ns |  | 3.929 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
+| sar10_comp | comp_errors | <= 0 | 0 | 0 | 0 | extracted sar10_comp; rest schematic | pass |
 
-The bias_settle figures come from a `signoff sim` run of that bench on the same day; the
-row was added after the sign-off run. In pd_current every logic cell is behind the
-header, so the Liberty leakage term is zero and vdd_sw sits at 0.037 V. The reference
-buffer's unity-gain frequency at the heaviest ladder code is 8.85 to 9.0 MHz at the three
-corners.
+Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2 (section 3).
 
-## 3. Building and testing
+The convert rows judge the worst distance of a code from the least-squares line through
+the 8 held inputs (0.02 to 0.98 V). The same runs give the converter's offset, +18.4, +19.4
+and +15.9 LSB at tt, ss_cold and ff_hot (the designed +16 LSB and its own +2 to +3.5 LSB),
+and its gain, 953.8, 947.0 and 961.7 codes per volt. With 0.0 and 1.0 V among the inputs at
+ff_hot (runs/convert_sample.md, `make convert-sample`), 0.0 V converts to code 15, and to
+17 on the comparator's largest-offset mismatch sample, with line errors of 0.65 and 0.68 LSB.
+In pd_current every logic cell is behind the header, so the Liberty leakage term is zero.
+The reference buffer's unity-gain frequency at the heaviest ladder code is 8.42, 8.29 and
+8.52 MHz at tt, ss_cold and ff_hot (refbuf_loop). Each block's shortest bench at the
+crossings of the specification's ranges (ss at 1.98 V and -20 C, ff at 1.62 V and 85 C,
+passives against transistors) meets its rows there (runs/crossings.md, `make crossings`).
+
+## 3. Layout
+
+sar10_dac and sar10_comp are drawn by layout/sar10_dac.tcl and layout/sar10_comp.tcl, short
+Magic Tcl scripts that place the kit's device generators and draw their own wires (`make
+layout` writes build/gds/). Their own sign-off configurations, signoff/sar10_dac.toml and
+signoff/sar10_comp.toml, run DRC, LVS, capacitance extraction, the rows of each block on its
+extracted netlist and one planted layout or circuit fault each. The areas below are the
+figures those runs print (CELL.area_um2).
+
+| Block | Area | Layout |
+|---|---|---|
+| sar10_dac: C-2C ladder of 23 um MIM units in a 20 x 10 array with a ring of dummies, split metal-2 shield, drivers and resets | 196,907 um2 | doc/layout_sar10_dac.png |
+| sar10_comp: comparator, input pairs as ABBA fingers with end dummies | 3,872.5 um2 | doc/layout_sar10_comp.png |
+
+The reference buffer, the sampler, the bias, the power switch and the logic are not drawn,
+so the converter's area is not reported yet. The plots are made by doc/plot_layout.py from the
+built GDS.
+
+![sar10_dac layout](doc/layout_sar10_dac.png)
+
+![sar10_comp layout](doc/layout_sar10_comp.png)
+
+## 4. Building and testing
 
 On a fresh machine with the tools below, two commands are used:
 
 ```
-make         # synthesise the logic, then convert the 8 inputs at tt and print the codes
+make         # synthesise the logic, draw the layouts, then convert the 8 inputs at tt and print the codes
 make test    # build everything, pytest, signoff run on every configuration, print signoff/pending
 ```
 
-`.ci/run` installs make, numpy and pytest and calls `make test`. The whole-converter runs
-take about 30 minutes each on one thread, and the sign-off run starts them in parallel.
+`.ci/run` installs make, numpy and pytest and calls `make test`. The sign-off runs the
+configurations signoff/sar10.toml (the converter), signoff/sar10_dac.toml and
+signoff/sar10_comp.toml (the drawn blocks) side by side, the drawn blocks' at nice 5. A
+whole-converter convert run with the extracted ladder and comparator takes 37 to 48 minutes
+of one thread, and these runs are the longest path: `.ci/run` on a clean clone took 55.8
+minutes on this machine's 8 cores (2026-12-25, commit 87808d2), under the 60-minute bound
+and over the 30 minutes that CI aims at.
+
+Longer runs, outside CI, each writing a record under runs/:
+
+```
+make crossings        # each block's shortest bench at the crossings of the ranges: runs/crossings.md
+make convert-sample   # convert on the comparator's largest-offset sample: runs/convert_sample.md
+python3 runs/layer_pairs.py   # ladder_step with each layer pair moved +-10 %: runs/layer_pairs.md
+make vcm-kick         # vcm's residue 417 ns after the sampler's kick, three corners
+```
 
 The project needs these tools on the path: ngspice, Yosys with read_slang, Icarus
-Verilog, Python 3 and the sign-off command `signoff`. The kit is sky130A under
-PDK_ROOT. `signoff` is the project's sign-off. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+Verilog, Magic, Netgen, KLayout, Python 3 and the sign-off command `signoff`. The kit is
+sky130A under PDK_ROOT. `signoff` is the project's sign-off. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending.
 
-## 4. Open items
+## 5. Open items
 
 Every row not met and every part not yet built stands in signoff/pending, which `make
 test` prints. Design failures met on the way are kept in doc/failures.md, and the
