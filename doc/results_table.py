@@ -23,26 +23,14 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
-def row_figures(config):
-    """Row name -> figure (BENCH.NAME) from a configuration and its includes."""
+def spec_rows(config):
+    """Row name -> its [[spec]] table, from a configuration and the files it includes."""
     data = tomllib.loads(Path(config).read_text())
     found = {}
     include = data.get("include", [])
     for each in [include] if isinstance(include, str) else include:
-        found.update(row_figures(each))
-    for row in data.get("spec", []):
-        found[row["name"]] = row["figure"]
-    return found
-
-
-def limits(config):
-    """Row name -> (min, max, unit, stretch) from a configuration and its includes."""
-    data = tomllib.loads(Path(config).read_text())
-    found = {}
-    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
-        found.update(limits(include))
-    for row in data.get("spec", []):
-        found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+        found.update(spec_rows(each))
+    found.update({row["name"]: row for row in data.get("spec", [])})
     return found
 
 
@@ -92,11 +80,12 @@ def figure(values):
 def table(folder, names):
     lines = ["| Configuration | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
+    areas = []
     for name in names:
+        config = f"signoff/{name}.toml"
         report = json.loads((folder / name / "report.json").read_text())
-        rows = limits(f"signoff/{name}.toml")
-        drawn = drawn_cells(f"signoff/{name}.toml")
-        figures = row_figures(f"signoff/{name}.toml")
+        rows = spec_rows(config)
+        drawn = drawn_cells(config)
         values = {}
         path = folder / name / "spec" / "values.csv"
         if path.exists():
@@ -104,26 +93,24 @@ def table(folder, names):
                 for record in csv.DictReader(handle):
                     corner = record["where"].split()[0]
                     values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-        items = report["checks"].get("spec", {}).get("items", [])
-        for item in items:
-            row = item["name"]
-            if row not in rows:
+        netlists = {}
+        for item in report["checks"].get("spec", {}).get("items", []):
+            row = rows.get(item["name"])
+            if row is None:
                 continue
-            low, high, unit, stretch = rows[row]
-            cells = [figure(values[row][c]) if c in values.get(row, {}) else "" for c in CORNERS]
-            netlist = netlist_of(folder / name, figures[row].split(".")[0], drawn) if row in figures else ""
-            status = item["status"]
-            if not values.get(row):
-                status = f"{status}: {item['text']}"
-            label = f"{row} (stretch)" if stretch else row
-            lines.append(f"| {name} | {label} | {limit_text(low, high, unit)} | " + " | ".join(cells)
-                         + f" | {netlist} | {status} |")
-    for name in names:
-        report = json.loads((folder / name / "report.json").read_text())
-        for key, value in sorted(report.get("figures", {}).items()):
-            if key.endswith("area_um2"):
-                lines.append(f"\nArea {key.split('.')[0]}: {value:,.1f} um2 ({name} run).")
-    return "\n".join(lines)
+            bench = row["figure"].split(".")[0]
+            if bench not in netlists:
+                netlists[bench] = netlist_of(folder / name, bench, drawn)
+            found = values.get(row["name"], {})
+            cells = [figure(found[c]) if c in found else "" for c in CORNERS]
+            status = item["status"] if found else f"{item['status']}: {item['text']}"
+            label = f"{row['name']} (stretch)" if row.get("stretch", False) else row["name"]
+            limit = limit_text(row.get("min"), row.get("max"), row.get("unit", ""))
+            lines.append(f"| {name} | {label} | {limit} | " + " | ".join(cells)
+                         + f" | {netlists[bench]} | {status} |")
+        areas += [f"\nArea {key.split('.')[0]}: {value:,.1f} um2 ({name} run)."
+                  for key, value in sorted(report.get("figures", {}).items()) if key.endswith("area_um2")]
+    return "\n".join(lines + areas)
 
 
 def main():
