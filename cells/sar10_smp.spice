@@ -97,9 +97,10 @@ XCr16 topr vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=5                             
 * holdg rises from vss to vdd as the hold phase begins, after zero has let topr
 * float, and lifts topr by about 15 fF * vdd / 3.9 pF = 6.9 mV at 1.8 V, about
 * +16 LSB at vin; it falls in the next S while zero holds topr at vcm. The
-* converter's own offset (kickback and injection, -6 LSB at ff_hot) and the
-* comparator's mismatch (to 3.7 mV, about 8 LSB) would otherwise put a 0.0 V
-* input below code 0; full scale loses the same 16 LSB, 17 mV.
+* converter's own offset (kickback and injection: -6.4 LSB at ff_hot while the
+* comparator's PMOS tail floated, +2 to +3.5 LSB since it is held; convert
+* runs, doc/failures.md) and the comparator's mismatch (to 3.7 mV, about 8 LSB)
+* would otherwise put a 0.0 V input below code 0; full scale loses 16 LSB.
 XCo   topr holdg sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6                                                    ; 15 fF
 
 * estimated wire loads

@@ -392,7 +392,7 @@ set ysp [dict get $ys b:sp]
 set xks [expr {$xk - 0.22}]
 R m1 [expr {$xks - 0.115}] [expr {$yb + 0.1}] [expr {$xks + 0.115}] $ysp
 V1 $xks $ysp
-R m2 7.5 [expr {$ysp - 0.19}] [expr {$xks + 0.2}] [expr {$ysp + 0.19}]
+R m2 [tcl::mathfunc::max {*}[dict get $ys span b:sp]] [expr {$ysp - 0.19}] [expr {$xks + 0.2}] [expr {$ysp + 0.19}]
 set xkv [expr {$xk + 0.22}]
 set ykv [dict get $ys b:cenb]
 R m1 [expr {$xkv - 0.115}] [expr {$yb + 0.1}] [expr {$xkv + 0.115}] $ykv
