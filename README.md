@@ -111,7 +111,7 @@ bench's swept points (comp_decision_1mV over vcm 0 to 1.0 V, pd_current over vin
 | sar10_comp | comp_decision_1mV | <= 50 ns |  | 3.929 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
 | sar10_comp | comp_errors | <= 0 | 0 | 0 | 0 | extracted sar10_comp; rest schematic | pass |
 
-Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2 (section 3).
+Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2; the converter at least 218,512 um2 (section 3).
 
 The convert rows judge the worst distance of a code from the least-squares line through
 the 8 held inputs (0.02 to 0.98 V). The same runs give the converter's offset, +18.4, +19.4
@@ -139,9 +139,25 @@ figures those runs print (CELL.area_um2).
 | sar10_dac: C-2C ladder of 23 um MIM units in a 20 x 10 array with a ring of dummies, split metal-2 shield, drivers and resets | 196,907 um2 | doc/layout_sar10_dac.png |
 | sar10_comp: comparator, input pairs as ABBA fingers with end dummies | 3,872.5 um2 | doc/layout_sar10_comp.png |
 
-The reference buffer, the sampler, the bias, the power switch and the logic are not drawn,
-so the converter's area is not reported yet. The plots are made by doc/plot_layout.py from the
-built GDS.
+The reference buffer, the sampler, the bias and the power switch are not drawn. The
+converter's area below, printed by doc/area.py from the sign-off runs of the CI run of
+87808d2, adds the drawn blocks' figures, the logic's cell area from Yosys and the device
+area of each undrawn block read from its schematic (W x L of each transistor finger, MIM
+capacitor and poly resistor), which leaves out spacing, wells and wiring. Its total is
+therefore a lower bound until those blocks are drawn.
+
+| Block | Area (um2) | Source |
+|---|---:|---|
+| sar10_dac | 196,906.6 | drawn: sar10_dac.area_um2 of its sign-off run (build/signoff/sar10_dac/report.json) |
+| sar10_comp | 3,872.5 | drawn: sar10_comp.area_um2 of its sign-off run (build/signoff/sar10_comp/report.json) |
+| sar10_ctrl | 1,378.8 | logic: sum of its cells' Liberty areas (Yosys, build/sar10_ctrl.stat); a lower bound |
+| sar10_refbuf | 9,962.1 | not drawn: device area of its 42 devices (schematic); a lower bound |
+| sar10_smp | 3,859.4 | not drawn: device area of its 62 devices (schematic); a lower bound |
+| sar10_bias | 6.2 | not drawn: device area of its 5 devices (schematic); a lower bound |
+| sar10_pwr | 2,526.2 | not drawn: device area of its 46 devices (schematic); a lower bound |
+| converter, at least | 218,511.8 | sum of the rows above; a lower bound while blocks are not drawn |
+
+The plots are made by doc/plot_layout.py from the built GDS.
 
 ![sar10_dac layout](doc/layout_sar10_dac.png)
 
