@@ -11,12 +11,13 @@ codes 1 .. 2**bits - 2 are measured. A code's width is its share of the hits:
     INL[k] = DNL[1] + ... + DNL[k]                        (LSB)
 
 INL[k] is the distance of the upper transition of code k (between k and k + 1)
-from the end-point line, the line through the first inner transition (0 to 1)
+from the end-point line, the line through the first transition (0 to 1)
 and the last one (2**bits - 2 to 2**bits - 1). The sum of DNL over the inner
-codes is zero, so INL of the last inner code is zero, as is the first transition.
+codes is zero, so INL of the last inner code is zero; the first transition,
+which has no code of its own in the array, sits on the line by construction.
 
 A worst value is the signed value of largest magnitude (a tie goes to the lower
-code), with its code; the largest and smallest values are kept beside it.
+code), with its code; the command prints the largest and smallest beside it.
 
 The method needs MIN_HITS hits per inner code on average: at h hits a code, a
 width is known to about 1/h LSB, which the result gives as hits_per_code.
