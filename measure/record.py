@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# record.py  read and write a converter code record (sine or ramp)
+# record.py  read and write a converter code record (sine, ramp or levels)
 # ------------------------------------------------------------------------------
 """A code record is text: a header of `# key = value` lines under the first line
 `# sar10 record`, then one integer code a line, exactly `samples` of them.
 
-Keys: kind (sine or ramp), bits, samples, fs_hz; a sine also gives cycles, the
+Keys: kind (sine, ramp, or levels: one conversion of each of a list of held
+inputs), bits, samples, fs_hz; a sine also gives cycles, the
 whole input cycles in the record, coprime with samples (coherent sampling), and
 may give amplitude_dbfs. Other keys are kept in the header dict. A header line
 with no `=` is a comment. Blank lines are skipped anywhere.
@@ -17,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 FIRST_LINE = "# sar10 record"
-KINDS = ("sine", "ramp")
+KINDS = ("sine", "ramp", "levels")
 REQUIRED = ("kind", "bits", "samples", "fs_hz")
 MAX_BITS = 24
 CODE = re.compile(r"[+-]?[0-9]+")
@@ -94,7 +95,7 @@ def parse(text, name="record"):
         raise RecordError(f"{name}: the header lacks {', '.join(absent)}")
     kind = header["kind"]
     if kind not in KINDS:
-        raise RecordError(f"{where['kind']}: unknown kind '{kind}' (sine or ramp)")
+        raise RecordError(f"{where['kind']}: unknown kind '{kind}' (sine, ramp or levels)")
     bits = _integer("bits", header["bits"], where["bits"])
     if not 1 <= bits <= MAX_BITS:
         raise RecordError(f"{where['bits']}: bits = {bits} lies outside 1 .. {MAX_BITS}")

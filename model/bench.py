@@ -1,0 +1,255 @@
+# ------------------------------------------------------------------------------
+# bench.py  the model's block runs, then the model: model_sndr and agreement
+# ------------------------------------------------------------------------------
+"""Command benches of the real-number model (signoff: command, with the cells).
+
+    python3 -m model.bench sndr        block runs, then a -1 dBFS near-Nyquist sine
+    python3 -m model.bench agreement   block runs and the transistor converter at one
+                                       corner, then the convert bench's inputs through both
+
+Run from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_VDD and SIGNOFF_CORNER set, as signoff does. Every deck includes the
+header (models, corner, temperature) and the netlist (the cells, extracted where
+drawn). The block runs, each at this corner:
+
+- front end (model/frontend.py): the analog blocks with the logic's signals
+  from bench sources; three frames with held inputs, and in each the trial
+  codes 0, then each bit alone. v(top) - v(topr) where the comparator starts
+  to decide gives the ladder's weights at the comparator (the extracted
+  ladder's parasitics and the drivers' charge included) and the input's
+  transfer p0 + p1 vin + p2 vin^2;
+- comparator offset: benches/comp_offset.sp, its offset at vcm 0.5 V;
+- comparator noise: .noise of the comparator while it integrates, weighted by
+  its integration window (model/noise.py); an estimate;
+- sampler noise: .noise of the sampler while it tracks, integrated; an estimate;
+- buffer settling: benches/refbuf_settle.sp.
+
+The parameters go to params.txt, which model/sar10.sv reads.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import frontend, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+BITS = 10
+SEED = 1
+
+
+class RunError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The signoff run's corner: folder, header, netlist, supply."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise RunError(f"{missing.args[0]} is not set: run through signoff") from None
+
+    def deck(self, title, body):
+        """A deck's text: title, the corner's header and netlist, then the body."""
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
+
+
+def ngspice(corner, name, text):
+    """Run one deck in the corner's folder; its printed figures, by name."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "failed!" in line]
+    if done.returncode != 0 or errors:
+        raise RunError(f"{name}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or 'see ' + str(log)}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, name, run):
+    if name not in figures:
+        raise RunError(f"{run}: no figure {name} printed")
+    return figures[name]
+
+
+def deck_body(path):
+    """A bench deck without its title line."""
+    return Path(path).read_text().split("\n", 1)[1]
+
+
+def block_runs(corner):
+    """Every block run of the model at this corner: its parameters and its terms."""
+    started = time.time()
+    front = frontend.run(corner, ngspice)
+    offset = ngspice(corner, "comp_offset",
+                     corner.deck("model: comparator offset", deck_body(ROOT / "benches/comp_offset.sp")))
+    vos = need(offset, "offset_vcm050_mv", "comp_offset") * 1e-3
+    settle_run = ngspice(corner, "refbuf_settle",
+                         corner.deck("model: reference buffer settling", deck_body(ROOT / "benches/refbuf_settle.sp")))
+    # error_lsb is vrp's error in LSB of 1.0 V at the decision after the MSB
+    # step; the MSB step of the ladder is half of vrp
+    settle = need(settle_run, "error_lsb", "refbuf_settle") / 2 ** BITS / 0.5
+    comp_noise = noise.comparator(corner, ngspice)
+    ktc = noise.sampler(corner, ngspice, front["vcm"], front["p1"])
+    params = {
+        "p0": front["p0"], "p1": front["p1"], "p2": front["p2"],
+        **{f"a{k}": front["a"][k] for k in range(BITS)},
+        "settle": settle, "vos": vos, "comp_noise_v": comp_noise["rms_v"],
+        "ktc_v": ktc["rms_v"], "seed": SEED,
+    }
+    path = corner.folder / "params.txt"
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in params.items()))
+    terms = {
+        "block_runs_s": time.time() - started,
+        "weight_spread_uv": front["spread"] * 1e6,
+        "comp_offset_mv": vos * 1e3,
+        "comp_noise_uv": comp_noise["rms_v"] * 1e6,
+        "comp_integration_ns": comp_noise["window_s"] * 1e9,
+        "ktc_noise_uv": ktc["rms_v"] * 1e6,
+        "settle_share": settle,
+    }
+    return params, path, terms
+
+
+def transfer(params):
+    """Inputs at the comparator's threshold with the ladder at code 0 and at code 1024."""
+    weights = np.array([params[f"a{k}"] for k in range(BITS)])
+    full = weights.sum() + weights[0]          # the ladder's code 1024, one LSB above 1023
+
+    def balance(ladder):
+        """The input for which p0 + p1 v + p2 v^2 + ladder + vos = 0, nearest the straight line."""
+        c = params["p0"] + params["vos"] + ladder
+        line = -c / params["p1"]
+        if params["p2"] == 0:
+            return line
+        roots = np.roots([params["p2"], params["p1"], c])
+        roots = roots[np.isreal(roots)].real
+        return float(roots[np.argmin(abs(roots - line))]) if len(roots) else line
+
+    return balance(0.0), balance(full), full
+
+
+def simulate_model(corner, params_path, record, samples, extra):
+    """Compile and run the model's record bench in the corner's folder."""
+    image = corner.folder / "sar10_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model/sar10.sv"),
+                    str(ROOT / "model/sar10_run.sv"), str(ROOT / "rtl/sar10_ctrl.sv")],
+                   check=True, capture_output=True, text=True)
+    started = time.time()
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}", f"+record={record}",
+                           f"+samples={samples}", *extra], cwd=corner.folder, capture_output=True, text=True)
+    seconds = time.time() - started
+    (corner.folder / f"{Path(record).stem}.model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "ERROR" in done.stdout:
+        raise RunError(f"model: vvp exit {done.returncode}: {done.stdout.strip().splitlines()[-1:]}")
+    return seconds
+
+
+def sndr(corner):
+    from measure import record as records, spectrum
+
+    params, path, terms = block_runs(corner)
+    zero, top, _ = transfer(params)
+    span = top - zero                          # input span of codes 0 to 1024
+    samples, cycles = 4096, 2039               # coherent: cycles odd, near fs/2
+    amplitude = 10 ** (-1 / 20) * span / 2     # -1 dBFS
+    centre = (zero + top) / 2
+    record = corner.folder / "sine.txt"
+    seconds = simulate_model(corner, path, record, samples,
+                             [f"+cycles={cycles}", f"+amplitude={amplitude:.9f}", f"+centre={centre:.9f}"])
+    found = spectrum.measure(records.load(record).codes, BITS, cycles)
+    lsb = span / 2 ** BITS
+    for name, value in terms.items():
+        print(f"{name} = {value:.6g}")
+    print(f"span_v = {span:.6f}")
+    print(f"comp_noise_lsb = {terms['comp_noise_uv'] * 1e-6 / abs(params['p1']) / lsb:.4f}")
+    print(f"ktc_noise_lsb = {terms['ktc_noise_uv'] * 1e-6 / lsb:.4f}")
+    print(f"model_seconds = {seconds:.3f}")
+    for name in ("sfdr_db", "signal_dbfs"):
+        print(f"{name} = {getattr(found, name):.4f}")
+    print(f"enob = {found.enob:.4f}")
+    print(f"sndr_db = {found.sndr_db:.4f}")
+
+
+def convert_deck(corner):
+    """The convert bench's deck, whole, for this corner's cells."""
+    pins = (ROOT / "benches/pins.sp").read_text().replace(".include ../top/sar10.spice", (ROOT / "top/sar10.spice").read_text())
+    text = (ROOT / "benches/convert.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include pins.sp", pins)
+    kit = KIT_CELLS.read_text()
+    inverter = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", kit, re.MULTILINE | re.DOTALL)
+    if not inverter:
+        raise RunError(f"{KIT_CELLS}: no sky130_fd_sc_hd__inv_1")
+    return corner.deck(title, inverter.group(0) + "\n" + body)
+
+
+def agreement(corner):
+    from measure import convert, frames, record as records, waves
+
+    # the transistor converter runs beside the block runs
+    deck = corner.folder / "convert.sp"
+    deck.write_text(convert_deck(corner))
+    started = time.time()
+    transistors = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                   stdout=open(corner.folder / "convert.log", "w"), stderr=subprocess.STDOUT)
+    params, path, terms = block_runs(corner)
+    if transistors.wait() != 0:
+        raise RunError(f"convert: ngspice exit {transistors.returncode}; see convert.log")
+    transistor_seconds = time.time() - started
+    found = frames.conversions(waves.load(corner.folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS]),
+                               corner.vdd)
+    used, _ = convert.judge(found)
+    levels = corner.folder / "levels.txt"
+    levels.write_text("".join(f"{c.vin:.9f}\n" for c in used))
+    record = corner.folder / "levels_record.txt"
+    model_seconds = simulate_model(corner, path, record, len(used), [f"+levels={levels}"])
+    codes = records.load(record).codes
+    worst = 0
+    for number, (conversion, code) in enumerate(zip(used, codes)):
+        print(f"vin_{number} = {conversion.vin:.6f}")
+        print(f"transistor_code_{number} = {conversion.code}")
+        print(f"model_code_{number} = {int(code)}")
+        worst = max(worst, abs(int(code) - conversion.code))
+    for name, value in terms.items():
+        print(f"{name} = {value:.6g}")
+    # speed: conversions a second, the first conversion after the wake included
+    print(f"transistor_conversions_per_s = {len(found) / transistor_seconds:.6g}")
+    print(f"model_conversions_per_s = {(len(used) + 1) / model_seconds:.6g}")
+    print(f"speed_ratio = {(len(used) + 1) / model_seconds / (len(found) / transistor_seconds):.6g}")
+    print(f"max_code_diff_lsb = {worst}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("sndr", "agreement"):
+        sys.exit(__doc__)
+    try:
+        corner = Corner()
+        (sndr if argv[1] == "sndr" else agreement)(corner)
+    except (RunError, ValueError, subprocess.CalledProcessError) as failed:
+        print(f"model bench failed: {failed}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

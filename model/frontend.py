@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------
+# frontend.py  the converter's analog blocks with bench-driven logic signals
+# ------------------------------------------------------------------------------
+"""Front-end run of the model: ladder weights and input transfer at the comparator.
+
+The analog blocks are wired as in top/sar10.spice, all on vdd (the power switch
+and the logic are left out); the logic's outputs come from bench sources
+through 1 kOhm with 1 ns edges, timed as sar10_ctrl times them. Three frames,
+each with its input held from the middle of the frame before. In a frame, S
+samples the input (zero and rst fall on the falling clock edge in S), then the
+eleven trials C0 to C10 apply code 0, then bit 0 alone, bit 1 alone and so on to
+bit 9, and the comparator decides in each as in a conversion. v(top) - v(topr)
+is read 2 ns before each falling clock edge, where the comparator starts to
+decide. The least significant bits come first, next to code 0, so that the
+node's slow drift over a frame falls on the large weights.
+
+In each frame, a_k = v(bit k alone) - v(code 0); a_k is their mean over the
+three frames and their spread is reported. v(code 0) against the held input
+gives p0 + p1 vin + p2 vin^2 through the three frames.
+"""
+import numpy as np
+
+TCLK = 833.333e-9
+EDGE = 1e-9                 # logic edges, and the cells' delay after the clock
+FIRST = 6                   # the first frame's S starts at the 7th rising clock edge
+INPUTS = [0.05, 0.5, 0.95]  # V, held, one frame each
+BITS = 10
+TRIALS = 11                 # C0 to C10
+FRAME = 12                  # clock cycles a frame
+
+
+def rising(k):
+    """The kth rising clock edge (the bench clock rises at TCLK/2 + k TCLK)."""
+    return TCLK / 2 + k * TCLK
+
+
+def trial_code(trial):
+    """C0: code 0; Cj: bit j - 1 alone."""
+    return 0 if trial == 0 else 1 << (trial - 1)
+
+
+def pwl(changes, vdd, start):
+    """A PWL source's points from (time, level) changes, 1 ns edges."""
+    points = [(0.0, start * vdd)]
+    level = start
+    for when, new in sorted(changes):
+        if new != level:
+            points += [(when, level * vdd), (when + EDGE, new * vdd)]
+            level = new
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def schedule():
+    """Each logic signal's changes, the reading instants, and the input's steps."""
+    changes = {name: [] for name in ["trk", "hold", "cen", "zero", "rst", *[f"b{k}" for k in range(BITS)]]}
+    reads = []
+    for frame in range(len(INPUTS)):
+        k = FIRST + FRAME * frame
+        s = rising(k) + EDGE
+        for name, level in {"trk": 1, "hold": 0, "cen": 0, "zero": 1, "rst": 1}.items():
+            changes[name].append((s, level))
+        for bit in range(BITS):
+            changes[f"b{bit}"].append((s, 0))
+        released = rising(k) + TCLK / 2 + EDGE
+        changes["zero"].append((released, 0))
+        changes["rst"].append((released, 0))
+        for trial in range(TRIALS):
+            when = rising(k + 1 + trial) + EDGE
+            if trial == 0:
+                for name, level in {"trk": 0, "hold": 1, "cen": 1}.items():
+                    changes[name].append((when, level))
+            code = trial_code(trial)
+            for bit in range(BITS):
+                changes[f"b{bit}"].append((when, (code >> bit) & 1))
+            reads.append((frame, trial, rising(k + 1 + trial) + TCLK / 2 - 2e-9))
+    # back to idle after the last frame
+    end = rising(FIRST + FRAME * len(INPUTS)) + EDGE
+    for name, level in {"trk": 0, "hold": 0, "cen": 1, "zero": 1, "rst": 1}.items():
+        changes[name].append((end, level))
+    steps = [(max(rising(FIRST + FRAME * frame) - 6 * TCLK, 0.0), level) for frame, level in enumerate(INPUTS)]
+    return changes, reads, steps, end + 50e-9
+
+
+def input_pwl(steps):
+    """The held input: its first level from time 0, each next one from its step."""
+    points = [(0.0, steps[0][1])]
+    for (when, level), (_, before) in zip(steps[1:], steps):
+        points += [(when, before), (when + EDGE, level)]
+    return " ".join(f"{t:.4e} {v}" for t, v in points)
+
+
+# idle levels before the first frame: open sampler, nodes reset, comparator deciding
+IDLE = {"trk": 0, "hold": 0, "cen": 1, "zero": 1, "rst": 1}
+
+
+def deck(corner):
+    changes, reads, steps, stop = schedule()
+    vdd = corner.vdd
+    lines = [
+        "* blocks as in top/sar10.spice, all on vdd; the comparator sees topr on inp",
+        "Xcmp  topr top clk cen q vdd 0 sar10_comp",
+        "Xbias ibias nb sleep vdd 0 sar10_bias",
+        "Xref  vref vrp vrp vcm nb sleep vdd 0 sar10_refbuf",
+        "Xsmp  vin vdac vcm trk hold zero top topr vdd 0 sar10_smp",
+        "Xdac  b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd 0 sar10_dac",
+        "* q drives one logic input, as the control's flip-flops",
+        "Xq    q 0 0 vdd vdd qb sky130_fd_sc_hd__clkinv_1",
+        "* supplies, reference and bias as in benches/pins.sp",
+        f"Vvdd  vdd 0 pwl(0 0 100n {vdd})",
+        "Vsleep sleep 0 0",
+        "Vref  vref 0 {vref}",
+        "Vibs  ibs 0 1.8",
+        "Xribs ibs ibias 0 sky130_fd_pr__res_high_po w=0.35 l=591",
+        f"Vclk  clks 0 pulse(0 {vdd} {TCLK / 2:.6e} 1n 1n {TCLK / 2 - 1e-9:.6e} {TCLK:.6e})",
+        "Rclk  clks clk 100",
+        "* input through its source impedance",
+        f"Vvin  vins 0 pwl({input_pwl(steps)})",
+        "Rvin  vins vinm 1k",
+        "Cvin  vinm 0 1p",
+        "Vivin vinm vin 0",
+        "* the logic's outputs: bench sources through 1 kOhm (a cell's output)",
+    ]
+    for name, moves in changes.items():
+        lines.append(f"V{name} {name}s 0 pwl({pwl(moves, vdd, IDLE.get(name, 0))})")
+        lines.append(f"R{name} {name}s {name} 1k")
+    lines += [
+        ".option reltol=1e-4 trtol=1 klu",
+        ".save v(top) v(topr) v(vcm) v(vin)",
+        f".tran 10n {stop:.6e} 0 5n uic",
+    ]
+    for frame, trial, when in reads:
+        lines.append(f".meas tran v_{frame}_{trial} find v(top,topr) at={when:.6e}")
+    for frame in range(len(INPUTS)):
+        when = reads[frame * TRIALS][2]
+        lines.append(f".meas tran vin_{frame} find v(vin) at={when:.6e}")
+    last = reads[-1][2]
+    lines.append(f".meas tran vcm_level find v(vcm) at={last:.6e}")
+    lines.append(".end")
+    return corner.deck("model front end: sar10 analog blocks, logic signals from the bench", "\n".join(lines))
+
+
+def run(corner, ngspice):
+    figures = ngspice(corner, "frontend", deck(corner))
+    try:
+        v = np.array([[figures[f"v_{f}_{t}"] for t in range(TRIALS)] for f in range(len(INPUTS))])
+        vin = np.array([figures[f"vin_{f}"] for f in range(len(INPUTS))])
+        vcm = figures["vcm_level"]
+    except KeyError as missing:
+        raise ValueError(f"frontend: no figure {missing.args[0]} printed") from None
+    steps = v[:, 1:] - v[:, :1]            # frame x bit: bit k alone less code 0
+    weights = steps.mean(axis=0)
+    if np.any(weights <= 0):
+        raise ValueError(f"frontend: a ladder weight is not positive: {weights}")
+    p2, p1, p0 = np.polyfit(vin, v[:, 0], 2)
+    if p1 >= 0:
+        raise ValueError(f"frontend: the input does not pull top down (p1 = {p1:g})")
+    return {"a": list(weights), "p0": p0, "p1": p1, "p2": p2, "vcm": vcm,
+            "spread": float(np.max(np.ptp(steps, axis=0)))}
