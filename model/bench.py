@@ -113,6 +113,7 @@ def block_runs(corner):
     params = {
         "p0": front["p0"], "p1": front["p1"], "p2": front["p2"],
         **{f"a{k}": front["a"][k] for k in range(BITS)},
+        "c2": front["c2"], "kick": front["kick"],
         "settle": settle, "vos": vos, "comp_noise_v": comp_noise["rms_v"],
         "ktc_v": ktc["rms_v"], "seed": SEED,
     }
@@ -120,7 +121,9 @@ def block_runs(corner):
     path.write_text("".join(f"{name} {value:.9e}\n" for name, value in params.items()))
     terms = {
         "block_runs_s": time.time() - started,
-        "weight_spread_uv": front["spread"] * 1e6,
+        "frontend_residual_uv": front["residual"] * 1e6,
+        "frontend_c2_per_v": front["c2"],
+        "comp_kick_uv": front["kick"] * 1e6,
         "comp_offset_mv": vos * 1e3,
         "comp_noise_uv": comp_noise["rms_v"] * 1e6,
         "comp_integration_ns": comp_noise["window_s"] * 1e9,
@@ -131,13 +134,18 @@ def block_runs(corner):
 
 
 def transfer(params):
-    """Inputs at the comparator's threshold with the ladder at code 0 and at code 1024."""
+    """Inputs at the comparator's threshold with the ladder at code 0 and at code 1024
+    (taken after the frame's first decision)."""
     weights = np.array([params[f"a{k}"] for k in range(BITS)])
     full = weights.sum() + weights[0]          # the ladder's code 1024, one LSB above 1023
 
+    # the decision threshold in u: v = u + c2 u^2 = -vos
+    c2, vos = params["c2"], params["vos"]
+    threshold = -vos if c2 == 0 else (np.sqrt(1 - 4 * c2 * vos) - 1) / (2 * c2)
+
     def balance(ladder):
-        """The input for which p0 + p1 v + p2 v^2 + ladder + vos = 0, nearest the straight line."""
-        c = params["p0"] + params["vos"] + ladder
+        """The input for which p0 + p1 v + p2 v^2 + ladder + kick sits at the threshold."""
+        c = params["p0"] + ladder + params["kick"] - threshold
         line = -c / params["p1"]
         if params["p2"] == 0:
             return line

@@ -5,25 +5,32 @@
 
 The analog blocks are wired as in top/sar10.spice, all on vdd (the power switch
 and the logic are left out); the logic's outputs come from bench sources
-through 1 kOhm with 1 ns edges, timed as sar10_ctrl times them. Three frames,
+through 1 kOhm with 1 ns edges, timed as sar10_ctrl times them. Five frames,
 each with its input held from the middle of the frame before. In a frame, S
 samples the input (zero and rst fall on the falling clock edge in S), then the
-eleven trials C0 to C10 apply code 0, then bit 0 alone, bit 1 alone and so on to
-bit 9, and the comparator decides in each as in a conversion. v(top) - v(topr)
-is read 2 ns before each falling clock edge, where the comparator starts to
-decide. The least significant bits come first, next to code 0, so that the
-node's slow drift over a frame falls on the large weights.
+eleven trials C0 to C10 apply the frame's codes, and the comparator decides in
+each as in a conversion. v = v(top) - v(topr) is read 2 ns before each falling
+clock edge, where the comparator starts to decide.
 
-In each frame, a_k = v(bit k alone) - v(code 0); a_k is their mean over the
-three frames and their spread is reported. v(code 0) against the held input
-gives p0 + p1 vin + p2 vin^2 through the three frames.
+Every frame starts with code 0 twice: the comparator's first decision after S
+kicks the summing nodes once (later decisions leave them as they were), and
+the two readings give that kick. Frames at 0.05, 0.5 and 0.95 V then take bits
+0 to 8 alone, the least significant next to code 0 so that the node's slow
+drift falls on the large weights; frames at 0.3 and 0.7 V take bit 9 and codes
+of several bits.
+
+The summing node's capacitance moves a little with its voltage (the
+comparator's input gates, the reset switch's junctions), so the readings are
+taken as v = u + c2 u^2 of a charge-linear u, and one least-squares fit over
+all 55 readings gives c2, the weights a_k, the kick and u at code 0 in each
+frame; u at code 0 against the held input gives p0 + p1 vin + p2 vin^2.
 """
 import numpy as np
 
 TCLK = 833.333e-9
 EDGE = 1e-9                 # logic edges, and the cells' delay after the clock
 FIRST = 6                   # the first frame's S starts at the 7th rising clock edge
-INPUTS = [0.05, 0.5, 0.95]  # V, held, one frame each
+INPUTS = [0.05, 0.3, 0.5, 0.7, 0.95]  # V, held, one frame each
 BITS = 10
 TRIALS = 11                 # C0 to C10
 FRAME = 12                  # clock cycles a frame
@@ -34,9 +41,14 @@ def rising(k):
     return TCLK / 2 + k * TCLK
 
 
-def trial_code(trial):
-    """C0: code 0; Cj: bit j - 1 alone."""
-    return 0 if trial == 0 else 1 << (trial - 1)
+# each frame's eleven trial codes: code 0 twice, then bits alone or together
+SINGLE = [0, 0] + [1 << k for k in range(9)]
+HIGH = [0, 0, 512, 768, 640, 576, 256, 384, 320, 288, 272]
+PLANS = [SINGLE, HIGH, SINGLE, HIGH, SINGLE]
+
+
+def trial_code(frame, trial):
+    return PLANS[frame][trial]
 
 
 def pwl(changes, vdd, start):
@@ -69,7 +81,7 @@ def schedule():
             if trial == 0:
                 for name, level in {"trk": 0, "hold": 1, "cen": 1}.items():
                     changes[name].append((when, level))
-            code = trial_code(trial)
+            code = trial_code(frame, trial)
             for bit in range(BITS):
                 changes[f"b{bit}"].append((when, (code >> bit) & 1))
             reads.append((frame, trial, rising(k + 1 + trial) + TCLK / 2 - 2e-9))
@@ -129,7 +141,8 @@ def deck(corner):
         f".tran 10n {stop:.6e} 0 5n uic",
     ]
     for frame, trial, when in reads:
-        lines.append(f".meas tran v_{frame}_{trial} find v(top,topr) at={when:.6e}")
+        lines.append(f".meas tran top_{frame}_{trial} find v(top) at={when:.6e}")
+        lines.append(f".meas tran topr_{frame}_{trial} find v(topr) at={when:.6e}")
     for frame in range(len(INPUTS)):
         when = reads[frame * TRIALS][2]
         lines.append(f".meas tran vin_{frame} find v(vin) at={when:.6e}")
@@ -139,20 +152,50 @@ def deck(corner):
     return corner.deck("model front end: sar10 analog blocks, logic signals from the bench", "\n".join(lines))
 
 
+def fit(v, vin):
+    """c2, weights, kick and u at code 0 per frame from the readings v[frame][trial]."""
+    frames = len(vin)
+    rows = []
+    for frame in range(frames):
+        for trial, code in enumerate(PLANS[frame]):
+            row = np.zeros(frames + 1 + BITS)
+            row[frame] = 1.0
+            row[frames] = 1.0 if trial > 0 else 0.0
+            for bit in range(BITS):
+                row[frames + 1 + bit] = (code >> bit) & 1
+            rows.append(row)
+    design = np.array(rows)
+    readings = np.asarray(v).ravel()
+
+    def solve(c2):
+        u = readings if c2 == 0 else (np.sqrt(1 + 4 * c2 * readings) - 1) / (2 * c2)
+        found, *_ = np.linalg.lstsq(design, u, rcond=None)
+        return found, u - design @ found
+
+    candidates = np.linspace(-0.05, 0.05, 1001)
+    errors = [np.sqrt(np.mean(solve(c2)[1] ** 2)) for c2 in candidates]
+    c2 = float(candidates[int(np.argmin(errors))])
+    if abs(c2) >= candidates[-1]:
+        raise ValueError(f"frontend: the curvature fit reached its bound ({c2})")
+    found, residual = solve(c2)
+    return {"c2": c2, "u0": found[:frames], "kick": float(found[frames]),
+            "a": [float(x) for x in found[frames + 1:]],
+            "residual": float(np.max(np.abs(residual)))}
+
+
 def run(corner, ngspice):
     figures = ngspice(corner, "frontend", deck(corner))
     try:
-        v = np.array([[figures[f"v_{f}_{t}"] for t in range(TRIALS)] for f in range(len(INPUTS))])
+        v = np.array([[figures[f"top_{f}_{t}"] - figures[f"topr_{f}_{t}"] for t in range(TRIALS)]
+                      for f in range(len(INPUTS))])
         vin = np.array([figures[f"vin_{f}"] for f in range(len(INPUTS))])
         vcm = figures["vcm_level"]
     except KeyError as missing:
         raise ValueError(f"frontend: no figure {missing.args[0]} printed") from None
-    steps = v[:, 1:] - v[:, :1]            # frame x bit: bit k alone less code 0
-    weights = steps.mean(axis=0)
-    if np.any(weights <= 0):
-        raise ValueError(f"frontend: a ladder weight is not positive: {weights}")
-    p2, p1, p0 = np.polyfit(vin, v[:, 0], 2)
+    found = fit(v, vin)
+    if any(weight <= 0 for weight in found["a"]):
+        raise ValueError(f"frontend: a ladder weight is not positive: {found['a']}")
+    p2, p1, p0 = np.polyfit(vin, found["u0"], 2)
     if p1 >= 0:
         raise ValueError(f"frontend: the input does not pull top down (p1 = {p1:g})")
-    return {"a": list(weights), "p0": p0, "p1": p1, "p2": p2, "vcm": vcm,
-            "spread": float(np.max(np.ptp(steps, axis=0)))}
+    return {**found, "p0": float(p0), "p1": float(p1), "p2": float(p2), "vcm": vcm}

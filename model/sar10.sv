@@ -10,9 +10,11 @@
 //       vs = vin + n_s,                        n_s ~ N(0, ktc_v)     sampler .noise
 //
 //   trial with bits b under test, read when the comparator starts to decide:
-//       v  = p0 + p1*vs + p2*vs^2                                  front-end run
+//       u  = p0 + p1*vs + p2*vs^2                                  front-end run
 //          + sum_k a_k*b_k                                         ladder weights
+//          + kick, once the frame's first decision is taken        comparator kick
 //          - settle * sum_k a_k*(b_k - b_prev_k)                   buffer settling
+//       v  = u + c2*u^2             the summing node's capacitance moves with it
 //
 //   decision (the comparator sees topr on its positive input):
 //       q  = (v + vos + n_c < 0),              n_c ~ N(0, comp_noise_v)
@@ -39,6 +41,8 @@ module sar10 (
     // ---- parameters from the block runs ---------------------------------
     real p0, p1, p2;            // front end: v at code 0 against the held input
     real a [0:9];               // ladder weights at the comparator, V per bit
+    real c2;                    // curvature of v against the charge-linear u, 1/V
+    real kick;                  // step of v after the first decision of a frame, V
     real settle;                // share of a trial's ladder step not settled
     real vos;                   // comparator offset, V (q = 1 above +vos at inp - inn)
     real comp_noise_v;          // comparator input-referred noise, V rms
@@ -73,6 +77,8 @@ module sar10 (
         p1 = read_value(fd, "p1");
         p2 = read_value(fd, "p2");
         for (int k = 0; k < 10; k++) a[k] = read_value(fd, $sformatf("a%0d", k));
+        c2           = read_value(fd, "c2");
+        kick         = read_value(fd, "kick");
         settle       = read_value(fd, "settle");
         vos          = read_value(fd, "vos");
         comp_noise_v = read_value(fd, "comp_noise_v");
@@ -98,7 +104,11 @@ module sar10 (
 
     // ---- sampler ------------------------------------------------------------
     real vs;
-    always @(negedge zero) vs = vin + ktc_v * gauss();
+    logic decided;
+    always @(negedge zero) begin
+        vs = vin + ktc_v * gauss();
+        decided = 1'b0;
+    end
 
     // ---- ladder and summing node --------------------------------------------
     function automatic real ladder(input logic [9:0] bits);
@@ -107,15 +117,18 @@ module sar10 (
         return sum;
     endfunction
 
-    real v;
+    real u, v;
     logic [9:0] b_prev = '0;
     always @(posedge clk) b_prev <= b;
 
     // ---- comparator: decides while clk is low and cen is high ----------------
     initial q = 1'b0;
     always @(negedge clk) if (cen) begin
-        v = p0 + p1 * vs + p2 * vs * vs + ladder(b) - settle * (ladder(b) - ladder(b_prev));
+        u = p0 + p1 * vs + p2 * vs * vs + ladder(b) + (decided ? kick : 0.0)
+            - settle * (ladder(b) - ladder(b_prev));
+        v = u + c2 * u * u;
         q <= (v + vos + comp_noise_v * gauss()) < 0.0;
+        decided = 1'b1;
     end
 
 endmodule

@@ -21,7 +21,7 @@ module sar10_run;
     localparam real TCLK = 2 * 416.667;
     localparam real TFRAME = 12.0 * TCLK;
 
-    logic       clk = 1'b0, pd = 1'b1, en = 1'b1;
+    logic       clk = 1'b0, pd, en = 1'b1;
     logic [9:0] d;
     logic       eoc;
     real        vin = 0.0;
@@ -75,7 +75,9 @@ module sar10_run;
             $fdisplay(record, "# cycles = %0d", cycles);
             $fdisplay(record, "# amplitude_v = %.6f", amplitude);
         end
-        // power-up: pd released at 0.5 us, with en high (as the convert bench)
+        // power-up: pd high from time 0, after the flip-flops wait on their
+        // reset, then released at 0.5 us with en high (as the convert bench)
+        #0 pd = 1'b1;
         #500 pd = 1'b0;
     end
 
