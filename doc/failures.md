@@ -240,3 +240,12 @@ at tt. The offset figures at ss_cold and ff_hot (ff_hot: 3.70 and 0.967 mV on sa
 had come only from `signoff sim ... comp_offset --corner ...` runs, and the earlier pending
 row on comp_offset_cm at ff_hot could not have been judged by CI. Fix: both rows list the
 three corners.
+
+## sar10_ctrl flow: zero and rst lost their falling-edge output budget
+First flow run (make into /tmp/flowtry): the flow's 6_final.sdc kept only the rising-edge
+late delay on zero and rst; the falling-edge one had gone, so a path launched on the rising edge
+was allowed 0.6 T to these outputs instead of 0.1 T. Cause: in flow/constraint.sdc a
+set_output_delay -min without -add_delay followed the -clock_fall -max line and replaced it.
+Fix: -add_delay on every line after the first. The flow's SDC now holds all four delays, and
+the slow corner's worst late path (run into /tmp/flowrun) is that budget: from the rising-edge
+register resetting to rst, 79.99 ns of slack against the falling edge's 83 ns.
