@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout convert crossings convert-sample vcm-kick test pytest signoff clean
+.PHONY: all build logic layout flow convert crossings convert-sample vcm-kick test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -26,6 +26,10 @@ build/sar10_ctrl.json: rtl/sar10_ctrl.sv rtl/synth.tcl
 
 build/sar10_ctrl.spice: build/sar10_ctrl.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< rtl/sar10_ctrl.sv $@
+
+# the conversion control through the stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
 
 # drawn blocks: one Magic Tcl script a cell, GDS into build/gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

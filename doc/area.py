@@ -4,14 +4,13 @@
 # ------------------------------------------------------------------------------
 """Print the converter's area table (Markdown).
 
-    python3 doc/area.py build/signoff [build/flow]
+    python3 doc/area.py build/signoff
 
 Three kinds of figure, each named by its source:
 - drawn blocks: CELL.area_um2 from that block's sign-off run
   (SIGNOFF/CELL/report.json);
-- the logic: the core area of the routed block from the OpenROAD flow's report
-  (FLOW/reports/.../6_finish.rpt, "design__core__area") when that folder is
-  given, else the sum of its cells' Liberty areas from Yosys (build/sar10_ctrl.stat);
+- the logic: the core area of the routed block, core_area_um2 of the
+  logic_flow bench in the sar10 sign-off run (SIGNOFF/sar10/spec/logic_flow);
 - the blocks that are not drawn (reference buffer, sampler, bias, power switch):
   the sum of their devices' drawn areas from the schematic, W x L for each MOS
   finger, W x L for each MIM capacitor and each poly resistor. This is a lower
@@ -60,30 +59,23 @@ def drawn_area(signoff, cell):
     return figures[key], str(report)
 
 
-def logic_area(flow):
-    if flow:
-        for report in sorted(Path(flow).glob("reports/**/6_finish.rpt")):
-            match = re.search(r"design__core__area\s*[:=]?\s*([0-9.]+)", report.read_text())
-            if match:
-                return float(match.group(1)), f"core area of the routed block ({report})"
-        raise ValueError(f"{flow}: no 6_finish.rpt with design__core__area")
-    stat = Path("build/sar10_ctrl.stat").read_text()
-    match = re.search(r"Chip area for module .*?:\s*([0-9.]+)", stat)
+def logic_area(signoff):
+    log = Path(signoff) / "sar10/spec/logic_flow/tt/command.log"
+    match = re.search(r"^core_area_um2\s*=\s*([0-9.]+)", log.read_text(), re.MULTILINE)
     if not match:
-        raise ValueError("build/sar10_ctrl.stat: no chip area line")
-    return float(match.group(1)), "sum of its cells' Liberty areas (Yosys, build/sar10_ctrl.stat); a lower bound"
+        raise ValueError(f"{log}: no core_area_um2")
+    return float(match.group(1)), f"core area of the routed block, OpenROAD flow ({log})"
 
 
 def main(argv):
     if len(argv) < 2:
         sys.exit(__doc__)
     signoff = argv[1]
-    flow = argv[2] if len(argv) > 2 else None
     rows = []
     for cell in DRAWN:
         area, source = drawn_area(signoff, cell)
         rows.append((cell, area, f"drawn: {cell}.area_um2 of its sign-off run ({source})"))
-    area, source = logic_area(flow)
+    area, source = logic_area(signoff)
     rows.append(("sar10_ctrl", area, f"logic: {source}"))
     for cell in UNDRAWN:
         area, count = device_area(f"cells/{cell}.spice")

@@ -62,8 +62,26 @@ class Corner:
             raise RunError(f"{missing.args[0]} is not set: run through signoff") from None
 
     def deck(self, title, body):
-        """A deck's text: title, the corner's header and netlist, then the body."""
-        return f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
+        """A deck's text: title, the corner's header and netlist, the kit's logic
+        cells that the body names and the netlist lacks, then the body."""
+        netlist = self.netlist.read_text()
+        used = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", body)))
+        missing = [cell for cell in used if not re.search(rf"^\.subckt {cell}\s", netlist, re.MULTILINE)]
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n{kit_cells(missing)}{body}\n"
+
+
+def kit_cells(names):
+    """The kit's SPICE of some sky130_fd_sc_hd cells, as the kit ships them."""
+    if not names:
+        return ""
+    kit = KIT_CELLS.read_text()
+    found = []
+    for name in names:
+        cell = re.search(rf"^\.subckt {name}\s.*?^\.ends", kit, re.MULTILINE | re.DOTALL)
+        if not cell:
+            raise RunError(f"{KIT_CELLS}: no {name}")
+        found.append(cell.group(0))
+    return "\n".join(found) + "\n"
 
 
 def ngspice(corner, name, text):
@@ -203,12 +221,7 @@ def convert_deck(corner):
     pins = (ROOT / "benches/pins.sp").read_text().replace(".include ../top/sar10.spice", (ROOT / "top/sar10.spice").read_text())
     text = (ROOT / "benches/convert.sp").read_text()
     title, body = text.split("\n", 1)
-    body = body.replace(".include pins.sp", pins)
-    kit = KIT_CELLS.read_text()
-    inverter = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", kit, re.MULTILINE | re.DOTALL)
-    if not inverter:
-        raise RunError(f"{KIT_CELLS}: no sky130_fd_sc_hd__inv_1")
-    return corner.deck(title, inverter.group(0) + "\n" + body)
+    return corner.deck(title, body.replace(".include pins.sp", pins))
 
 
 def agreement(corner):

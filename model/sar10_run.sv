@@ -10,7 +10,9 @@
 //   +samples=N    conversions to record, after the first one after the wake
 //   sine:   +cycles=J +amplitude=A +centre=C   vin = C + A sin(2 pi J t / (N Tf))
 //   levels: +levels=FILE                        one input level a line, held from
-//                                               the middle of the frame before
+//                                               the middle of the frame before;
+//           +ramp                               levels that rise by less than an
+//                                               LSB a sample: a ramp record
 //
 // Tf is twelve clock periods, so the sine is coherent with the frames.
 `timescale 1ns/1ps
@@ -67,7 +69,7 @@ module sar10_run;
         end
         record = $fopen(path, "w");
         $fdisplay(record, "# sar10 record");
-        $fdisplay(record, "# kind = %0s", sine ? "sine" : "levels");
+        $fdisplay(record, "# kind = %0s", sine ? "sine" : $test$plusargs("ramp") ? "ramp" : "levels");
         $fdisplay(record, "# bits = 10");
         $fdisplay(record, "# samples = %0d", samples);
         $fdisplay(record, "# fs_hz = %.6f", 1.0e9 / TFRAME);
