@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout flow convert crossings convert-sample vcm-kick test pytest signoff clean
+.PHONY: all build logic layout flow convert model-runs crossings convert-sample vcm-kick test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -46,6 +46,13 @@ build/gds/%.gds: layout/%.tcl
 # one conversion run at typical
 convert: build
 	signoff sim signoff/sar10.toml convert --corner tt -j $(JOBS)
+
+# model records for the datasheet: ramp and long spectrum at each corner, with
+# mismatch samples of the block runs (outside CI)
+MODEL_SAMPLES ?= 5
+
+model-runs: build
+	$(PYTHON) runs/run_model.py $(MODEL_SAMPLES)
 
 # each block's shortest bench at the crossings of the ranges (outside CI)
 crossings: build

@@ -103,9 +103,9 @@ item stands in the pending list of the sign-off configuration.
      - moderate
      - Terms referred to vin through the summing node, comparator 0.2 LSB
        (0.15 for the stretch), distortion 0.2, buffer 0.04.
-     - model_sndr at each corner from .noise estimates, and model runs with the
-       MSB step at 0.1 and 1.9 LSB. The model is not built yet (pending key
-       model).
+     - model_sndr at each corner from .noise estimates (rows sndr and
+       sndr_stretch, every sign-off run), and model runs with the MSB step at
+       0.1 and 1.9 LSB in runs/model_runs.md (make model-runs).
 
 2. Kit mismatch figure
 ----------------------

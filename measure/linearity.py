@@ -91,9 +91,7 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m measure.linearity RECORD")
     try:
-        found = record.load(argv[1])
-        if found.kind != "ramp":
-            raise record.RecordError(f"{argv[1]} is a {found.kind} record, not a ramp")
+        found = record.load_kind(argv[1], "ramp")
         result = measure(found.codes, found.bits)
     except ValueError as error:
         sys.exit(f"error: {error}")

@@ -148,6 +148,14 @@ def load(path):
     return parse(text, str(path))
 
 
+def load_kind(path, kind):
+    """load(path), refused unless the record is of this kind."""
+    found = load(path)
+    if found.kind != kind:
+        raise RecordError(f"{path} is a {found.kind} record, not a {kind}")
+    return found
+
+
 def write(path, kind, bits, fs_hz, codes, cycles=None, **extra):
     """Write codes as a code record; extra keys (amplitude_dbfs, ...) go into the header."""
     header = {"kind": kind, "bits": bits, "samples": len(codes), "fs_hz": f"{fs_hz:g}"}

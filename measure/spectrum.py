@@ -134,9 +134,7 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m measure.spectrum RECORD")
     try:
-        found = record.load(argv[1])
-        if found.kind != "sine":
-            raise record.RecordError(f"{argv[1]} is a {found.kind} record, not a sine")
+        found = record.load_kind(argv[1], "sine")
         result = measure(found.codes, found.bits, found.cycles)
     except ValueError as error:
         sys.exit(f"error: {error}")

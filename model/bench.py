@@ -92,7 +92,7 @@ def ngspice(corner, name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "failed!" in line]
+              if re.match(r"^\s*(error|fatal)\s*:", line, re.IGNORECASE) or "failed!" in line]
     if done.returncode != 0 or errors:
         raise RunError(f"{name}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or 'see ' + str(log)}")
     figures = {}

@@ -11,12 +11,16 @@ converts
   for DNL and INL by code density (measure.linearity), and
 - a -1 dBFS sine of 16,384 samples with 8,191 cycles (measure.spectrum).
 
+Two more parameter sets take the nominal tt ones with bit 9's weight moved so
+that the ladder step from code 511 to 512 is 0.1 and 1.9 LSB, the ends of the
+ladder_step row's range (LSB: the ladder's code 1023 less code 0, over 1023).
+
 The table goes to runs/model_runs.md, each record to build/model_runs/records.
 
     python3 runs/run_model.py [SAMPLES]
 """
-import csv
 import subprocess
+from datetime import date
 import sys
 from pathlib import Path
 
@@ -35,6 +39,14 @@ SINE_SAMPLES, SINE_CYCLES = 16384, 8191
 
 def read_params(path):
     return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines())}
+
+
+def msb_variant(params, step):
+    """The parameters with a9 set so that code 511 to 512 steps by `step` LSB."""
+    below = sum(params[f"a{k}"] for k in range(9))
+    moved = dict(params)
+    moved["a9"] = below * (1023 + step) / (1023 - step)
+    return moved
 
 
 def span(params):
@@ -64,30 +76,51 @@ def main(argv):
             folder = OUT / f"{corner}_{count}"
             if not folder.exists():
                 subprocess.run(["signoff", "sim", "signoff/sar10.toml", "model_sndr", "--corner", corner,
-                                "--samples", str(count), "--out", str(folder)], cwd=ROOT, check=True)
+                                "--samples", str(count), "-j", "4", "--out", str(folder)], cwd=ROOT, check=True)
+    variants = OUT / "variants"
+    variants.mkdir(exist_ok=True)
+    nominal = read_params(OUT / "tt_0/spec/model_sndr/tt/params.txt")
+    runs = [(p.parent.name, p) for p in sorted(OUT.glob("*/spec/model_sndr/*/params.txt"))]
+    for step in (0.1, 1.9):
+        path = variants / f"tt_msb_step_{step}.txt"
+        path.write_text("".join(f"{name} {value:.9e}\n" for name, value in msb_variant(nominal, step).items()))
+        runs.append((f"tt, 511 to 512 step {step} LSB", path))
     rows = []
-    for params in sorted(OUT.glob("*/spec/model_sndr/*/params.txt")):
-        run = params.parent.name
+    for run, params in runs:
         values = read_params(params)
         zero, top = span(values)
         lsb = (top - zero) / 1024
         levels = np.linspace(zero - 0.02, top + 0.02, int(round((top - zero + 0.04) / lsb)) * RAMP_HITS)
-        level_file = records / f"{run}.levels"
+        name = run.replace(", ", "_").replace(" ", "_")
+        level_file = records / f"{name}.levels"
         level_file.write_text("".join(f"{v:.9f}\n" for v in levels))
-        ramp = vvp(image, params, records / f"{run}.ramp", len(levels), [f"+levels={level_file}", "+ramp"])
+        ramp = vvp(image, params, records / f"{name}.ramp", len(levels), [f"+levels={level_file}", "+ramp"])
         lin = linearity.measure(ramp.codes, 10)
-        sine = vvp(image, params, records / f"{run}.sine", SINE_SAMPLES,
+        sine = vvp(image, params, records / f"{name}.sine", SINE_SAMPLES,
                    [f"+cycles={SINE_CYCLES}", f"+amplitude={10 ** (-1 / 20) * (top - zero) / 2:.9f}",
                     f"+centre={(top + zero) / 2:.9f}"])
         spec = spectrum.measure(sine.codes, 10, SINE_CYCLES)
-        rows.append([run, f"{zero * 1e3:.2f}", f"{(top - zero):.5f}", f"{lin.dnl_max_lsb:.3f}", f"{lin.inl_max_lsb:.3f}",
+        rows.append([f"{params.parent.parent.parent.parent.name}/{run}" if params.name == "params.txt" else run, f"{zero * 1e3:.2f}", f"{(top - zero):.5f}", f"{lin.dnl_max_lsb:.3f}", f"{lin.inl_max_lsb:.3f}",
                      str(lin.missing_codes), f"{spec.sndr_db:.2f}", f"{spec.sfdr_db:.2f}", f"{spec.enob:.2f}"])
         print(" ".join(rows[-1]), flush=True)
-    with open(ROOT / "runs/model_runs.csv", "w", newline="") as table:
-        writer = csv.writer(table)
-        writer.writerow(["run", "code0_input_mv", "span_v", "dnl_max_lsb", "inl_max_lsb", "missing_codes",
-                         "sndr_db", "sfdr_db", "enob"])
-        writer.writerows(rows)
+    head = ["run", "code 0 input (mV)", "span (V)", "DNL max (LSB)", "INL max (LSB)", "missing codes",
+            "SNDR (dB)", "SFDR (dB)", "ENOB"]
+    lines = [
+        "# Model records: full ramp and long spectrum",
+        "",
+        f"Written by runs/run_model.py ({samples} mismatch samples a corner; `make model-runs`) on",
+        f"{date.today().isoformat()}. Source: the real-number model (model/sar10.sv), with each run's",
+        "parameters from its block runs (model_sndr's: ladder and comparator extracted, the other",
+        "blocks schematic; noise terms are .noise estimates). RUN is CORNER_SAMPLES/CORNER or",
+        "CORNER_sample_N; the two last rows move bit 9's weight of the nominal tt set. DNL and INL:",
+        f"code density on a ramp of {RAMP_HITS} samples a code, largest magnitude with its sign.",
+        f"Spectrum: {SINE_SAMPLES} samples, {SINE_CYCLES} cycles, -1 dBFS, rectangular window.",
+        "",
+        "| " + " | ".join(head) + " |",
+        "|" + "---|" * len(head),
+    ]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    (ROOT / "runs/model_runs.md").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

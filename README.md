@@ -11,9 +11,16 @@ control is synthesisable SystemVerilog mapped onto sky130_fd_sc_hd cells.
 The whole converter runs at transistor level. The C-2C ladder with its drivers and node
 resets (sar10_dac) and the comparator (sar10_comp) are drawn in Magic from the kit's device
 generators, DRC and LVS clean, and every row that uses them is simulated on their extracted
-netlists; the other analog blocks are schematics with estimated wire loads. The model, the
-measurement code, the logic's own bench and flow and the datasheet are still to come
-(section 5).
+netlists; the other analog blocks are schematics with estimated wire loads. A real-number
+SystemVerilog model (model/sar10.sv) takes its parameters from block runs at each corner and
+gives the SNDR row; Python measurement code (measure/) reads its records; the conversion
+control has its own self-checking bench around the model and goes through the stock
+OpenROAD flow (flow/). The datasheet is doc/datasheet.md.
+
+The transistor benches simulate the control as Yosys maps rtl/sar10_ctrl.sv onto
+sky130_fd_sc_hd (rtl/synth.tcl, build/sar10_ctrl.spice); the OpenROAD flow synthesises the
+same RTL with its own Yosys script for placement and routing, and the logic bench and the
+model run the RTL itself in Icarus.
 
 ## 1. Block diagram
 
@@ -172,7 +179,7 @@ make         # synthesise the logic, draw the layouts, then convert the 8 inputs
 make test    # build everything, pytest, signoff run on every configuration, print signoff/pending
 ```
 
-`.ci/run` installs make, numpy and pytest and calls `make test`. The sign-off runs the
+`.ci/run` installs make, numpy, scipy and pytest, checks the tools and calls `make test`. The sign-off runs the
 configurations signoff/sar10.toml (the converter), signoff/sar10_dac.toml and
 signoff/sar10_comp.toml (the drawn blocks) side by side, the drawn blocks' at nice 5. A
 whole-converter convert run with the extracted ladder and comparator takes 37 to 48 minutes
@@ -183,6 +190,8 @@ and over the 30 minutes that CI aims at.
 Longer runs, outside CI, each writing a record under runs/:
 
 ```
+make model-runs       # model ramp and long spectrum at each corner with mismatch samples: runs/model_runs.md
+make flow             # the control through the OpenROAD flow alone, into build/flow
 make crossings        # each block's shortest bench at the crossings of the ranges: runs/crossings.md
 make convert-sample   # convert on the comparator's largest-offset sample: runs/convert_sample.md
 python3 runs/layer_pairs.py   # ladder_step with each layer pair moved +-10 %: runs/layer_pairs.md
@@ -190,7 +199,8 @@ make vcm-kick         # vcm's residue 417 ns after the sampler's kick, three cor
 ```
 
 The project needs these tools on the path: ngspice, Yosys with read_slang, Icarus
-Verilog, Magic, Netgen, KLayout, Python 3 and the sign-off command `signoff`. The kit is
+Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME,
+Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The kit is
 sky130A under PDK_ROOT. `signoff` is the project's sign-off. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending.

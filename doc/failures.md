@@ -249,3 +249,22 @@ set_output_delay -min without -add_delay followed the -clock_fall -max line and 
 Fix: -add_delay on every line after the first. The flow's SDC now holds all four delays, and
 the slow corner's worst late path (run into /tmp/flowrun) is that budget: from the rising-edge
 register resetting to rst, 79.99 ns of slack against the falling edge's 83 ns.
+
+## model front end: ladder weights read far from the comparator's threshold
+First front-end run (model/frontend.py at tt, three frames at 0.05, 0.5 and 0.95 V, each with
+code 0 then bits 0 to 9 alone): the weights of a bit differed from frame to frame by up to
+0.38 mV (bit 9: 229.60 mV at 0.05 V, 229.98 mV at 0.95 V), nearly one LSB at the comparator,
+and the LSB's weight came out 4 % above half of bit 1's. Cause: two effects that a straight
+sum of weights does not hold. The summing node's capacitance moves with its voltage (the
+comparator's input gates and the reset switch's junctions), so a step read with top far from
+topr is not the step near the threshold, where the converter decides; and the comparator's
+first decision after S kicks top and topr once (15 uV), which the first bit read after code
+0 took as its own. Fix: every frame reads code 0 twice (the kick), five frames mix single
+bits and codes of several bits, and one least-squares fit over the 55 readings takes
+v = u + c2 u^2 of a charge-linear u; the model decides on the same v. Its largest residual
+is 27 uV (0.06 LSB at the comparator), c2 = -0.0022 /V at tt.
+
+## model bench: a figure named error_lsb read as an ngspice error
+First signoff run of model_sndr: the bench stopped after refbuf_settle with "ngspice exit 0:
+error_lsb = 1.72483e-04". Cause: the error filter took any line starting with "error" as one
+of ngspice's. Fix: only "Error:" or "Fatal:" lines (and failed measures) count.
