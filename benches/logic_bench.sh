@@ -15,7 +15,7 @@ mkdir -p "$work"
 awk 'BEGIN {
     printf "p0 0\np1 -0.5\np2 0\n"
     for (k = 0; k < 10; k++) printf "a%d %.17g\n", k, 0.5 / 1024 * 2 ^ k
-    printf "c2 0\nkick 0\nsettle 0\nvos 0\ncomp_noise_v 0\nktc_v 0\nseed 1\n"
+    printf "c2 0\nkick 0\nsettle 0\nvos 0\nvos_node 0\ncomp_noise_v 0\nktc_v 0\nseed 1\n"
 }' > "$work/ideal.params"
 
 # compile and run

@@ -5,7 +5,8 @@
 
     python3 -m model.bench sndr        block runs, then a -1 dBFS near-Nyquist sine
     python3 -m model.bench agreement   block runs and the transistor converter at one
-                                       corner, then the convert bench's inputs through both
+                                       corner, then the convert bench's eight held inputs
+                                       through both (two decks of four, side by side)
 
 Run from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_VDD and SIGNOFF_CORNER set, as signoff does. Every deck includes the
@@ -18,7 +19,10 @@ drawn). The block runs, each at this corner:
   to decide gives the ladder's weights at the comparator (the extracted
   ladder's parasitics and the drivers' charge included) and the input's
   transfer p0 + p1 vin + p2 vin^2;
-- comparator offset: benches/comp_offset.sp, its offset at vcm 0.5 V;
+- comparator offset: benches/comp_offset.sp, its offset at vcm 0.5 V; and
+  where the decision turns in situ, on the summing nodes (model/frontend.py's
+  threshold frames): the difference is the offset that the comparator's
+  kickback on the unequal top and topr adds (vos_node);
 - comparator noise: .noise of the comparator while it integrates, weighted by
   its integration window (model/noise.py); an estimate;
 - sampler noise: .noise of the sampler while it tracks, integrated; an estimate;
@@ -132,7 +136,8 @@ def block_runs(corner):
         "p0": front["p0"], "p1": front["p1"], "p2": front["p2"],
         **{f"a{k}": front["a"][k] for k in range(BITS)},
         "c2": front["c2"], "kick": front["kick"],
-        "settle": settle, "vos": vos, "comp_noise_v": comp_noise["rms_v"],
+        "settle": settle, "vos": vos, "vos_node": -front["threshold"] - vos,
+        "comp_noise_v": comp_noise["rms_v"],
         "ktc_v": ktc["rms_v"], "seed": SEED,
     }
     path = corner.folder / "params.txt"
@@ -143,6 +148,8 @@ def block_runs(corner):
         "frontend_c2_per_v": front["c2"],
         "comp_kick_uv": front["kick"] * 1e6,
         "comp_offset_mv": vos * 1e3,
+        "threshold_mv": front["threshold"] * 1e3,
+        "threshold_bracket_uv": front["threshold_width"] * 1e6,
         "comp_noise_uv": comp_noise["rms_v"] * 1e6,
         "comp_integration_ns": comp_noise["window_s"] * 1e9,
         "ktc_noise_uv": ktc["rms_v"] * 1e6,
@@ -158,7 +165,7 @@ def transfer(params):
     full = weights.sum() + weights[0]          # the ladder's code 1024, one LSB above 1023
 
     # the decision threshold in u: v = u + c2 u^2 = -vos
-    c2, vos = params["c2"], params["vos"]
+    c2, vos = params["c2"], params["vos"] + params["vos_node"]
     threshold = -vos if c2 == 0 else (np.sqrt(1 - 4 * c2 * vos) - 1) / (2 * c2)
 
     def balance(ladder):
@@ -216,30 +223,62 @@ def sndr(corner):
     print(f"sndr_db = {found.sndr_db:.4f}")
 
 
-def convert_deck(corner):
-    """The convert bench's deck, whole, for this corner's cells."""
+# The convert bench's eight held inputs, in two halves that run side by side:
+# each deck wakes the converter and converts its first level twice (the first
+# conversion follows the wake), then the next three, one a frame.
+HALVES = [[0.02, 0.157, 0.294, 0.431], [0.569, 0.706, 0.843, 0.98]]
+CHANGE = 19.168e-6     # as in benches/convert.sp: levels change in mid-frame
+END = 56e-6            # the fifth code is presented by 55 us
+
+
+def convert_deck(corner, levels):
+    """The convert bench's deck for this corner's cells, with its own held levels."""
     pins = (ROOT / "benches/pins.sp").read_text().replace(".include ../top/sar10.spice", (ROOT / "top/sar10.spice").read_text())
-    text = (ROOT / "benches/convert.sp").read_text()
-    title, body = text.split("\n", 1)
-    return corner.deck(title, body.replace(".include pins.sp", pins))
+    title, body = (ROOT / "benches/convert.sp").read_text().split("\n", 1)
+    body = body.replace(".include pins.sp", pins)
+    source = re.search(r"^Vvin vins 0 pwl\(.*?\)\s*$", body, re.MULTILINE | re.DOTALL)
+    stop = re.search(r"^\.tran 10n 95u ", body, re.MULTILINE)
+    if not source or not stop:
+        raise RunError("benches/convert.sp: no Vvin source or no .tran 10n 95u line to take")
+    points = [f"0 {levels[0]}"]
+    for number, (before, level) in enumerate(zip(levels, levels[1:])):
+        when = CHANGE + number * 10e-6
+        points.append(f"{when:.4e} {before} {when + 1e-9:.4e} {level}")
+    body = body.replace(source.group(0), f"Vvin vins 0 pwl({' '.join(points)})\n")
+    body = body.replace(stop.group(0), f".tran 10n {END:.3e} ")
+    return corner.deck(title + " (agreement: " + ", ".join(f"{v:g}" for v in levels) + " V)", body)
+
+
+def elapsed(log):
+    match = re.search(r"Total elapsed time \(seconds\) = *([0-9.]+)", log.read_text())
+    if not match:
+        raise RunError(f"{log}: no elapsed time")
+    return float(match.group(1))
 
 
 def agreement(corner):
-    from measure import convert, frames, record as records, waves
+    from measure import frames, record as records, waves
 
-    # the transistor converter runs beside the block runs
-    deck = corner.folder / "convert.sp"
-    deck.write_text(convert_deck(corner))
-    started = time.time()
-    transistors = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder,
-                                   stdout=open(corner.folder / "convert.log", "w"), stderr=subprocess.STDOUT)
+    # the transistor converter runs beside the block runs, in two halves
+    runs = []
+    for half, levels in enumerate(HALVES):
+        folder = corner.folder / f"convert_{half}"
+        folder.mkdir(exist_ok=True)
+        (folder / "convert.sp").write_text(convert_deck(corner, levels))
+        runs.append((folder, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder,
+                                              stdout=open(folder / "convert.log", "w"), stderr=subprocess.STDOUT)))
     params, path, terms = block_runs(corner)
-    if transistors.wait() != 0:
-        raise RunError(f"convert: ngspice exit {transistors.returncode}; see convert.log")
-    transistor_seconds = time.time() - started
-    found = frames.conversions(waves.load(corner.folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS]),
-                               corner.vdd)
-    used, _ = convert.judge(found)
+    used, found, seconds = [], 0, 0.0
+    for (folder, run), levels in zip(runs, HALVES):
+        if run.wait() != 0:
+            raise RunError(f"{folder.name}: ngspice exit {run.returncode}; see {folder / 'convert.log'}")
+        conversions = frames.conversions(waves.load(folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS]),
+                                         corner.vdd)
+        if len(conversions) != len(levels) + 1:
+            raise RunError(f"{folder.name}: {len(conversions)} conversions, not {len(levels) + 1}")
+        used += conversions[1:]
+        found += len(conversions)
+        seconds += elapsed(folder / "convert.log")
     levels = corner.folder / "levels.txt"
     levels.write_text("".join(f"{c.vin:.9f}\n" for c in used))
     record = corner.folder / "levels_record.txt"
@@ -253,10 +292,13 @@ def agreement(corner):
         worst = max(worst, abs(int(code) - conversion.code))
     for name, value in terms.items():
         print(f"{name} = {value:.6g}")
-    # speed: conversions a second, the first conversion after the wake included
-    print(f"transistor_conversions_per_s = {len(found) / transistor_seconds:.6g}")
-    print(f"model_conversions_per_s = {(len(used) + 1) / model_seconds:.6g}")
-    print(f"speed_ratio = {(len(used) + 1) / model_seconds / (len(found) / transistor_seconds):.6g}")
+    # speed, one thread each: conversions (those after the wakes included) a
+    # second of ngspice's elapsed time, and of the model's run
+    transistor_rate = found / seconds
+    model_rate = (len(used) + 1) / model_seconds
+    print(f"transistor_conversions_per_s = {transistor_rate:.6g}")
+    print(f"model_conversions_per_s = {model_rate:.6g}")
+    print(f"speed_ratio = {model_rate / transistor_rate:.6g}")
     print(f"max_code_diff_lsb = {worst}")
 
 

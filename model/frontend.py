@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 """Front-end run of the model: ladder weights and input transfer at the comparator.
 
-The analog blocks are wired as in top/sar10.spice, all on vdd (the power switch
-and the logic are left out); the logic's outputs come from bench sources
-through 1 kOhm with 1 ns edges, timed as sar10_ctrl times them. Five frames,
+The analog blocks and the power switch are wired as in top/sar10.spice (the
+logic is left out); the logic's outputs come from bench sources through 1 kOhm
+with 1 ns edges, timed as sar10_ctrl times them, and pd is low throughout. Five frames,
 each with its input held from the middle of the frame before. In a frame, S
 samples the input (zero and rst fall on the falling clock edge in S), then the
 eleven trials C0 to C10 apply the frame's codes, and the comparator decides in
@@ -47,10 +47,6 @@ HIGH = [0, 0, 512, 768, 640, 576, 256, 384, 320, 288, 272]
 PLANS = [SINGLE, HIGH, SINGLE, HIGH, SINGLE]
 
 
-def trial_code(frame, trial):
-    return PLANS[frame][trial]
-
-
 def pwl(changes, vdd, start):
     """A PWL source's points from (time, level) changes, 1 ns edges."""
     points = [(0.0, start * vdd)]
@@ -62,11 +58,11 @@ def pwl(changes, vdd, start):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def schedule():
+def schedule(inputs, plans):
     """Each logic signal's changes, the reading instants, and the input's steps."""
     changes = {name: [] for name in ["trk", "hold", "cen", "zero", "rst", *[f"b{k}" for k in range(BITS)]]}
     reads = []
-    for frame in range(len(INPUTS)):
+    for frame in range(len(inputs)):
         k = FIRST + FRAME * frame
         s = rising(k) + EDGE
         for name, level in {"trk": 1, "hold": 0, "cen": 0, "zero": 1, "rst": 1}.items():
@@ -81,15 +77,15 @@ def schedule():
             if trial == 0:
                 for name, level in {"trk": 0, "hold": 1, "cen": 1}.items():
                     changes[name].append((when, level))
-            code = trial_code(frame, trial)
+            code = plans[frame][trial]
             for bit in range(BITS):
                 changes[f"b{bit}"].append((when, (code >> bit) & 1))
             reads.append((frame, trial, rising(k + 1 + trial) + TCLK / 2 - 2e-9))
     # back to idle after the last frame
-    end = rising(FIRST + FRAME * len(INPUTS)) + EDGE
+    end = rising(FIRST + FRAME * len(inputs)) + EDGE
     for name, level in {"trk": 0, "hold": 0, "cen": 1, "zero": 1, "rst": 1}.items():
         changes[name].append((end, level))
-    steps = [(max(rising(FIRST + FRAME * frame) - 6 * TCLK, 0.0), level) for frame, level in enumerate(INPUTS)]
+    steps = [(max(rising(FIRST + FRAME * frame) - 6 * TCLK, 0.0), level) for frame, level in enumerate(inputs)]
     return changes, reads, steps, end + 50e-9
 
 
@@ -105,21 +101,24 @@ def input_pwl(steps):
 IDLE = {"trk": 0, "hold": 0, "cen": 1, "zero": 1, "rst": 1}
 
 
-def deck(corner):
-    changes, reads, steps, stop = schedule()
+def deck(corner, inputs, plans, title):
+    changes, reads, steps, stop = schedule(inputs, plans)
     vdd = corner.vdd
     lines = [
-        "* blocks as in top/sar10.spice, all on vdd; the comparator sees topr on inp",
-        "Xcmp  topr top clk cen q vdd 0 sar10_comp",
+        "* blocks as in top/sar10.spice; the comparator sees topr on inp",
+        "Xcmp  topr top clk cen q vdd_sw 0 sar10_comp",
+        "Xpwr  vdd vdd_sw pd sleep rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 0 sar10_pwr",
         "Xbias ibias nb sleep vdd 0 sar10_bias",
-        "Xref  vref vrp vrp vcm nb sleep vdd 0 sar10_refbuf",
-        "Xsmp  vin vdac vcm trk hold zero top topr vdd 0 sar10_smp",
-        "Xdac  b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd 0 sar10_dac",
+        "Xref  vref vrp vrp vcm nb sleep vdd_sw 0 sar10_refbuf",
+        "Xsmp  vin vdac vcm trk hold zero top topr vdd_sw 0 sar10_smp",
+        "Xdac  b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst vrp vdac vdd_sw 0 sar10_dac",
         "* q drives one logic input, as the control's flip-flops",
-        "Xq    q 0 0 vdd vdd qb sky130_fd_sc_hd__clkinv_1",
+        "Xq    q 0 0 vdd_sw vdd_sw qb sky130_fd_sc_hd__clkinv_1",
+        "* the logic's outputs that the power switch clamps in sleep, held low",
+        *[f"R{name} {name} 0 1k" for name in ["d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "eoc"]],
         "* supplies, reference and bias as in benches/pins.sp",
         f"Vvdd  vdd 0 pwl(0 0 100n {vdd})",
-        "Vsleep sleep 0 0",
+        "Vpd   pd 0 0",
         "Vref  vref 0 {vref}",
         "Vibs  ibs 0 1.8",
         "Xribs ibs ibias 0 sky130_fd_pr__res_high_po w=0.35 l=591",
@@ -137,19 +136,21 @@ def deck(corner):
         lines.append(f"R{name} {name}s {name} 1k")
     lines += [
         ".option reltol=1e-4 trtol=1 klu",
-        ".save v(top) v(topr) v(vcm) v(vin)",
+        ".save v(top) v(topr) v(vcm) v(vin) v(q)",
         f".tran 10n {stop:.6e} 0 5n uic",
     ]
     for frame, trial, when in reads:
         lines.append(f".meas tran top_{frame}_{trial} find v(top) at={when:.6e}")
         lines.append(f".meas tran topr_{frame}_{trial} find v(topr) at={when:.6e}")
-    for frame in range(len(INPUTS)):
+        # the decision, latched while clk is low, read before the next rising edge
+        lines.append(f".meas tran q_{frame}_{trial} find v(q) at={when + TCLK / 2 - 3e-9:.6e}")
+    for frame in range(len(inputs)):
         when = reads[frame * TRIALS][2]
         lines.append(f".meas tran vin_{frame} find v(vin) at={when:.6e}")
     last = reads[-1][2]
     lines.append(f".meas tran vcm_level find v(vcm) at={last:.6e}")
     lines.append(".end")
-    return corner.deck("model front end: sar10 analog blocks, logic signals from the bench", "\n".join(lines))
+    return corner.deck(title, "\n".join(lines))
 
 
 def fit(v, vin):
@@ -183,19 +184,80 @@ def fit(v, vin):
             "residual": float(np.max(np.abs(residual)))}
 
 
-def run(corner, ngspice):
-    figures = ngspice(corner, "frontend", deck(corner))
+def readings(figures, frames, name):
     try:
         v = np.array([[figures[f"top_{f}_{t}"] - figures[f"topr_{f}_{t}"] for t in range(TRIALS)]
-                      for f in range(len(INPUTS))])
-        vin = np.array([figures[f"vin_{f}"] for f in range(len(INPUTS))])
-        vcm = figures["vcm_level"]
+                      for f in range(frames)])
+        q = np.array([[figures[f"q_{f}_{t}"] for t in range(TRIALS)] for f in range(frames)])
+        vin = np.array([figures[f"vin_{f}"] for f in range(frames)])
     except KeyError as missing:
-        raise ValueError(f"frontend: no figure {missing.args[0]} printed") from None
+        raise ValueError(f"{name}: no figure {missing.args[0]} printed") from None
+    return v, q, vin
+
+
+def input_for(found, target):
+    """The held input at which u at code 0, after the first decision, is `target`."""
+    c = found["p0"] + found["kick"] - target
+    line = -c / found["p1"]
+    roots = np.roots([found["p2"], found["p1"], c]) if found["p2"] else np.array([line])
+    roots = roots[np.isreal(roots)].real
+    return float(roots[np.argmin(abs(roots - line))])
+
+
+# threshold frames: codes around two levels, each tried at two quarter-LSB offsets
+THRESHOLD_CODES = [300, 300, 700, 700]
+THRESHOLD_QUARTERS = [0, 2, 1, 3]
+
+
+def threshold(corner, ngspice, found, vdd):
+    """Where the comparator's decision turns, in v read before the falling edge.
+
+    Four frames, each with its input set from the fit so that code c sits an
+    eighth, three eighths, five eighths or seven eighths of an LSB below the
+    threshold v = 0, then the trials c - 5 to c + 4 after the first decision at
+    c. In each frame the decision turns from keep (q = 1) to drop between two
+    trials; the threshold is the middle of the narrowest bracket that all
+    frames allow.
+    """
+    lsb = found["a"][0]
+    inputs, plans = [], []
+    for code, quarter in zip(THRESHOLD_CODES, THRESHOLD_QUARTERS):
+        ladder = sum(w for k, w in enumerate(found["a"]) if code >> k & 1)
+        u = -(quarter / 4 + 1 / 8) * lsb - ladder
+        inputs.append(input_for(found, u))
+        plans.append([code] + [code + step for step in range(-5, 5)])
+    figures = ngspice(corner, "threshold",
+                      deck(corner, inputs, plans, "model threshold: the comparator's decision on the summing nodes"))
+    v, q, _ = readings(figures, len(inputs), "threshold")
+    keep = q > vdd / 2
+    low, high = [], []
+    for frame in range(len(inputs)):
+        kept, dropped = v[frame, 1:][keep[frame, 1:]], v[frame, 1:][~keep[frame, 1:]]
+        if not len(kept) or not len(dropped) or kept.max() >= dropped.min():
+            raise ValueError(f"threshold: frame {frame} does not turn once from keep to drop: q {keep[frame].astype(int)}")
+        low.append(kept.max())
+        high.append(dropped.min())
+    bracket = (max(low), min(high))
+    if bracket[0] >= bracket[1]:
+        # the frames disagree: the middle of each bracket, averaged
+        middle = float(np.mean([(a + b) / 2 for a, b in zip(low, high)]))
+        return middle, bracket[0] - bracket[1]
+    return (bracket[0] + bracket[1]) / 2, bracket[1] - bracket[0]
+
+
+def run(corner, ngspice):
+    figures = ngspice(corner, "frontend",
+                      deck(corner, INPUTS, PLANS, "model front end: sar10 analog blocks, logic signals from the bench"))
+    v, _, vin = readings(figures, len(INPUTS), "frontend")
+    vcm = figures.get("vcm_level")
+    if vcm is None:
+        raise ValueError("frontend: no figure vcm_level printed")
     found = fit(v, vin)
     if any(weight <= 0 for weight in found["a"]):
         raise ValueError(f"frontend: a ladder weight is not positive: {found['a']}")
     p2, p1, p0 = np.polyfit(vin, found["u0"], 2)
     if p1 >= 0:
         raise ValueError(f"frontend: the input does not pull top down (p1 = {p1:g})")
-    return {**found, "p0": float(p0), "p1": float(p1), "p2": float(p2), "vcm": vcm}
+    found.update({"p0": float(p0), "p1": float(p1), "p2": float(p2), "vcm": vcm})
+    found["threshold"], found["threshold_width"] = threshold(corner, ngspice, found, corner.vdd)
+    return found

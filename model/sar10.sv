@@ -17,9 +17,12 @@
 //       v  = u + c2*u^2             the summing node's capacitance moves with it
 //
 //   decision (the comparator sees topr on its positive input):
-//       q  = (v + vos + n_c < 0),              n_c ~ N(0, comp_noise_v)
+//       q  = (v + vos + vos_node + n_c < 0),   n_c ~ N(0, comp_noise_v)
 //
-// with vos the comparator's input-referred offset and comp_noise_v its noise,
+// with vos the comparator's input-referred offset (comp_offset's method, equal
+// sources on both inputs), vos_node the shift that its kickback on the unequal
+// summing nodes adds (where the decision turns in the front-end run), and
+// comp_noise_v its noise,
 // an estimate from .noise (ngspice has no periodic noise analysis). p1 < 0: a
 // higher input pulls top down; a_k > 0: a set bit pushes it up, so a bit is
 // kept (q = 1) while the ladder stays below the input.
@@ -45,6 +48,7 @@ module sar10 (
     real kick;                  // step of v after the first decision of a frame, V
     real settle;                // share of a trial's ladder step not settled
     real vos;                   // comparator offset, V (q = 1 above +vos at inp - inn)
+    real vos_node;              // threshold shift on the summing nodes, V
     real comp_noise_v;          // comparator input-referred noise, V rms
     real ktc_v;                 // sampled noise referred to vin, V rms
     integer seed;               // noise seed
@@ -81,6 +85,7 @@ module sar10 (
         kick         = read_value(fd, "kick");
         settle       = read_value(fd, "settle");
         vos          = read_value(fd, "vos");
+        vos_node     = read_value(fd, "vos_node");
         comp_noise_v = read_value(fd, "comp_noise_v");
         ktc_v        = read_value(fd, "ktc_v");
         seed         = $rtoi(read_value(fd, "seed"));
@@ -127,7 +132,7 @@ module sar10 (
         u = p0 + p1 * vs + p2 * vs * vs + ladder(b) + (decided ? kick : 0.0)
             - settle * (ladder(b) - ladder(b_prev));
         v = u + c2 * u * u;
-        q <= (v + vos + comp_noise_v * gauss()) < 0.0;
+        q <= (v + vos + vos_node + comp_noise_v * gauss()) < 0.0;
         decided = 1'b1;
     end
 

@@ -268,3 +268,18 @@ is 27 uV (0.06 LSB at the comparator), c2 = -0.0022 /V at tt.
 First signoff run of model_sndr: the bench stopped after refbuf_settle with "ngspice exit 0:
 error_lsb = 1.72483e-04". Cause: the error filter took any line starting with "error" as one
 of ngspice's. Fix: only "Error:" or "Fatal:" lines (and failed measures) count.
+
+## model agreement: the model converted 1 to 2 LSB low at tt
+First agreement run (signoff sim agreement at tt, ladder and comparator extracted): model
+codes 35, 167, 297, 428, 560, 690, 821, 952 against the transistor converter's 37, 168, 299,
+430, 561, 692, 822, 953, max_code_diff_lsb 2 (limit 1). The model's v = v(top) - v(topr)
+agreed with the transistor converter's within 0.06 mV at every trial of the eight
+conversions, read 15 ns before each falling clock edge in the convert record. Cause: where
+the decision turns. The comparator's offset from the comp_offset method (-0.06 mV) is taken
+with equal sources on both inputs; on the summing nodes, whose capacitances differ, the
+comparator's kickback during an evaluation (top and topr move by some 30 to 50 mV while clk
+is low) turns the decision at v = +0.77 mV. A first guess, the power switch left out of the
+front-end run, moved its figures by 14 uV only. Fix: four threshold frames after the fit
+(model/frontend.py) find where q turns on the summing nodes, to a 117 uV bracket at tt; the
+model adds that shift to the comparator's offset (vos_node). With it, the model's codes for
+the same eight inputs were 37, 168, 299, 429, 561, 692, 823, 954 (max difference 1).
