@@ -204,28 +204,28 @@ def input_for(found, target):
     return float(roots[np.argmin(abs(roots - line))])
 
 
-# threshold frames: codes around two levels, each tried at two quarter-LSB offsets
+# threshold frames: codes around two levels, each tried at two offsets (in half LSB)
 THRESHOLD_CODES = [300, 300, 700, 700]
-THRESHOLD_QUARTERS = [0, 2, 1, 3]
+THRESHOLD_HALVES = [0, 2, 1, 3]
 
 
 def threshold(corner, ngspice, found, vdd):
     """Where the comparator's decision turns, in v read before the falling edge.
 
-    Four frames, each with its input set from the fit so that code c sits an
-    eighth, three eighths, five eighths or seven eighths of an LSB below the
-    threshold v = 0, then the trials c - 5 to c + 4 after the first decision at
-    c. In each frame the decision turns from keep (q = 1) to drop between two
-    trials; the threshold is the middle of the narrowest bracket that all
-    frames allow.
+    Four frames, each with its input set from the fit so that code c sits a
+    quarter, three quarters, five quarters or seven quarters of an LSB below
+    v = 0, then, after the first decision at c, the trials c - 6 to c + 12 in
+    steps of two codes (about -2.8 to +5.5 mV at tt). In each frame the
+    decision turns from keep (q = 1) to drop between two trials; the threshold
+    is the middle of the narrowest bracket that all frames allow (half an LSB).
     """
     lsb = found["a"][0]
     inputs, plans = [], []
-    for code, quarter in zip(THRESHOLD_CODES, THRESHOLD_QUARTERS):
+    for code, half in zip(THRESHOLD_CODES, THRESHOLD_HALVES):
         ladder = sum(w for k, w in enumerate(found["a"]) if code >> k & 1)
-        u = -(quarter / 4 + 1 / 8) * lsb - ladder
+        u = -(half / 2 + 1 / 4) * lsb - ladder
         inputs.append(input_for(found, u))
-        plans.append([code] + [code + step for step in range(-5, 5)])
+        plans.append([code] + [code + step for step in range(-6, 13, 2)])
     figures = ngspice(corner, "threshold",
                       deck(corner, inputs, plans, "model threshold: the comparator's decision on the summing nodes"))
     v, q, _ = readings(figures, len(inputs), "threshold")
