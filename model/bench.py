@@ -32,6 +32,7 @@ The parameters go to params.txt, which model/sar10.sv reads.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -187,10 +188,10 @@ def simulate_model(corner, params_path, record, samples, extra):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model/sar10.sv"),
                     str(ROOT / "model/sar10_run.sv"), str(ROOT / "rtl/sar10_ctrl.sv")],
                    check=True, capture_output=True, text=True)
-    started = time.time()
+    before = child_seconds()
     done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}", f"+record={record}",
                            f"+samples={samples}", *extra], cwd=corner.folder, capture_output=True, text=True)
-    seconds = time.time() - started
+    seconds = child_seconds() - before
     (corner.folder / f"{Path(record).stem}.model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "ERROR" in done.stdout:
         raise RunError(f"model: vvp exit {done.returncode}: {done.stdout.strip().splitlines()[-1:]}")
@@ -249,11 +250,10 @@ def convert_deck(corner, levels):
     return corner.deck(title + " (agreement: " + ", ".join(f"{v:g}" for v in levels) + " V)", body)
 
 
-def elapsed(log):
-    match = re.search(r"Total elapsed time \(seconds\) = *([0-9.]+)", log.read_text())
-    if not match:
-        raise RunError(f"{log}: no elapsed time")
-    return float(match.group(1))
+def child_seconds():
+    """CPU seconds of the children reaped so far (user and system)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def agreement(corner):
@@ -268,9 +268,14 @@ def agreement(corner):
         runs.append((folder, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder,
                                               stdout=open(folder / "convert.log", "w"), stderr=subprocess.STDOUT)))
     params, path, terms = block_runs(corner)
-    used, found, seconds = [], 0, 0.0
+    # only the two transistor runs are reaped from here on: their CPU time
+    before = child_seconds()
+    for folder, run in runs:
+        run.wait()
+    seconds = child_seconds() - before
+    used, found = [], 0
     for (folder, run), levels in zip(runs, HALVES):
-        if run.wait() != 0:
+        if run.returncode != 0:
             raise RunError(f"{folder.name}: ngspice exit {run.returncode}; see {folder / 'convert.log'}")
         conversions = frames.conversions(waves.load(folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS]),
                                          corner.vdd)
@@ -278,7 +283,6 @@ def agreement(corner):
             raise RunError(f"{folder.name}: {len(conversions)} conversions, not {len(levels) + 1}")
         used += conversions[1:]
         found += len(conversions)
-        seconds += elapsed(folder / "convert.log")
     levels = corner.folder / "levels.txt"
     levels.write_text("".join(f"{c.vin:.9f}\n" for c in used))
     record = corner.folder / "levels_record.txt"
@@ -293,7 +297,9 @@ def agreement(corner):
     for name, value in terms.items():
         print(f"{name} = {value:.6g}")
     # speed, one thread each: conversions (those after the wakes included) a
-    # second of ngspice's elapsed time, and of the model's run
+    # CPU second of the two ngspice runs, and of the model's run
+    if seconds <= 0 or model_seconds <= 0:
+        raise RunError(f"no CPU time taken by the runs (ngspice {seconds} s, model {model_seconds} s)")
     transistor_rate = found / seconds
     model_rate = (len(used) + 1) / model_seconds
     print(f"transistor_conversions_per_s = {transistor_rate:.6g}")
