@@ -22,10 +22,9 @@
 // with vos the comparator's input-referred offset (comp_offset's method, equal
 // sources on both inputs), vos_node the shift that its kickback on the unequal
 // summing nodes adds (where the decision turns in the front-end run), and
-// comp_noise_v its noise,
-// an estimate from .noise (ngspice has no periodic noise analysis). p1 < 0: a
-// higher input pulls top down; a_k > 0: a set bit pushes it up, so a bit is
-// kept (q = 1) while the ladder stays below the input.
+// comp_noise_v its noise, an estimate from .noise (ngspice has no periodic
+// noise analysis). p1 < 0: a higher input pulls top down; a_k > 0: a set bit
+// pushes it up, so a bit is kept (q = 1) while the ladder stays below the input.
 //
 // Power-down: pd high holds the logic in reset, as sar10_pwr's rst_n does.
 // The model starts its references at once; the wake time is the transistor
