@@ -104,8 +104,11 @@ item stands in the pending list of the sign-off configuration.
      - Terms referred to vin through the summing node, comparator 0.2 LSB
        (0.15 for the stretch), distortion 0.2, buffer 0.04.
      - model_sndr at each corner from .noise estimates (rows sndr and
-       sndr_stretch, every sign-off run), and model runs with the MSB step at
-       0.1 and 1.9 LSB in runs/model_runs.md (make model-runs).
+       sndr_stretch, every sign-off run: 60.07, 60.26 and 59.58 dB at tt,
+       ss_cold and ff_hot in the CI run of 466ae17, comparator 0.06 to 0.11
+       LSB rms and sampler 0.10 to 0.14 LSB rms at vin), and model runs with
+       the MSB step at 0.1 and 1.9 LSB in runs/model_runs.md (make
+       model-runs).
 
 2. Kit mismatch figure
 ----------------------

@@ -22,6 +22,14 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
+# benches whose figures are not a transistor simulation of the netlist alone
+SOURCE = {
+    "model_sndr": "model, from block runs on: ",
+    "agreement": "model against transistors on: ",
+    "logic_bench": "RTL of the control in Icarus, around the model",
+    "logic_flow": "the control through the OpenROAD flow",
+}
+
 
 def spec_rows(config):
     """Row name -> its [[spec]] table, from a configuration and the files it includes."""
@@ -100,7 +108,9 @@ def table(folder, names):
                 continue
             bench = row["figure"].split(".")[0]
             if bench not in netlists:
-                netlists[bench] = netlist_of(folder / name, bench, drawn)
+                source = SOURCE.get(bench, "")
+                netlists[bench] = source if source and not source.endswith(": ") \
+                    else source + netlist_of(folder / name, bench, drawn)
             found = values.get(row["name"], {})
             cells = [figure(found[c]) if c in found else "" for c in CORNERS]
             status = item["status"] if found else f"{item['status']}: {item['text']}"
@@ -108,6 +118,21 @@ def table(folder, names):
             limit = limit_text(row.get("min"), row.get("max"), row.get("unit", ""))
             lines.append(f"| {name} | {label} | {limit} | " + " | ".join(cells)
                          + f" | {netlists[bench]} | {status} |")
+        # stretch rows are printed by the run but judged nowhere: met or missed here
+        for row in rows.values():
+            found = values.get(row["name"], {})
+            if not row.get("stretch", False) or not found:
+                continue
+            bench = row["figure"].split(".")[0]
+            if bench not in netlists:
+                netlists[bench] = netlist_of(folder / name, bench, drawn)
+            every = [v for c in found.values() for v in c]
+            low, high = row.get("min"), row.get("max")
+            met = all((low is None or v >= low) and (high is None or v <= high) for v in every)
+            cells = [figure(found[c]) if c in found else "" for c in CORNERS]
+            limit = limit_text(low, high, row.get("unit", ""))
+            lines.append(f"| {name} | {row['name']} (stretch) | {limit} | " + " | ".join(cells)
+                         + f" | {netlists[bench]} | {'met' if met else 'missed'} (stretch, gates nothing) |")
         areas += [f"\nArea {key.split('.')[0]}: {value:,.1f} um2 ({name} run)."
                   for key, value in sorted(report.get("figures", {}).items()) if key.endswith("area_um2")]
     return "\n".join(lines + areas)

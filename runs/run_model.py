@@ -80,7 +80,9 @@ def main(argv):
     variants = OUT / "variants"
     variants.mkdir(exist_ok=True)
     nominal = read_params(OUT / "tt_0/spec/model_sndr/tt/params.txt")
-    runs = [(p.parent.name, p) for p in sorted(OUT.glob("*/spec/model_sndr/*/params.txt"))]
+    # each sampled run holds the nominal circuit again: keep the first
+    runs = [(p.parent.name, p) for p in sorted(OUT.glob("*/spec/model_sndr/*/params.txt"))
+            if p.parts[-5].endswith("_0") or "sample" in p.parent.name]
     for step in (0.1, 1.9):
         path = variants / f"tt_msb_step_{step}.txt"
         path.write_text("".join(f"{name} {value:.9e}\n" for name, value in msb_variant(nominal, step).items()))
@@ -120,6 +122,10 @@ def main(argv):
         "|" + "---|" * len(head),
     ]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
+    found = {run for run, _ in runs}
+    missing = [f"{c}_sample_{n}" for c in CORNERS for n in range(1, samples + 1) if f"{c}_sample_{n}" not in found]
+    lines += ["", "Sampled runs whose block runs gave no parameters (see their command.log under "
+              "build/model_runs): " + (", ".join(missing) if missing else "none") + "."]
     (ROOT / "runs/model_runs.md").write_text("\n".join(lines) + "\n")
 
 

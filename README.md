@@ -80,13 +80,17 @@ schematic; vin = 0.706 V, code 692). Its generator is doc/plot_convert.py.
 
 The table below gives every row of the three sign-off configurations with its figure at
 each corner. It was printed by doc/results_table.py from the sign-off runs of `make test`
-in the CI run of 2026-12-25 on commit 87808d2 (`.ci/run` on a clean clone). Wherever a
+in the CI run of 2026-12-25 on commit 466ae17 (`.ci/run` on a clean clone). Wherever a
 bench uses them, the ladder (sar10_dac) and the comparator (sar10_comp) are simulated from
 their extracted layouts (capacitance only), and the other blocks from their schematics with
 estimated wire loads; the Netlist column names the extracted subcircuits of each row's
 bench, and "rest schematic" covers the other blocks, the logic netlist and any kit cell that
-loads an output. No figure comes from the model yet. The rows marked fail stand in
-signoff/pending as not built, so the run ends in SIGNOFF OPEN. The corners are tt (1.8 V, 25 C), ss_cold
+loads an output. The rows sndr and sndr_stretch come from the real-number model with each
+corner's block-run parameters, model_agreement compares the model with the transistor
+converter, and the logic rows come from the control's own bench (RTL in Icarus) and flow
+(OpenROAD); every other row is a transistor-level simulation. Every row is met and all
+three configurations end in SIGNOFF PASS; the stretch rows gate nothing (sndr_stretch met,
+wake_stretch missed, section 5). The corners are tt (1.8 V, 25 C), ss_cold
 (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). A range is over the
 20 fixed-seed mismatch samples of a row that has them (ladder_step, comp_offset) or over a
 bench's swept points (comp_decision_1mV over vcm 0 to 1.0 V, pd_current over vin).
@@ -99,26 +103,28 @@ bench's swept points (comp_decision_1mV over vcm 0 to 1.0 V, pd_current over vin
 | sar10 | comp_decision_1mV | <= 50 ns |  | 3.928 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
 | sar10 | pd_current | <= 200 nA |  |  | 2.941 | extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | active_power | <= 200 uW | 148.8 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | sndr | >= 54 dB |  |  |  |  | fail: there is no [[bench]] named model_sndr yet |
-| sar10 | model_agreement | <= 1 LSB |  |  |  |  | fail: there is no [[bench]] named agreement yet |
+| sar10 | sndr | >= 54 dB | 60.07 | 60.26 | 59.58 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | model_agreement | <= 1 LSB | 1 |  |  | model against transistors on: extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | convert_typical | <= 1.5 LSB | 0.5646 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | convert_corners | <= 1.5 LSB | 0.5646 | 0.4666 | 0.4052 | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | logic_bench_failures | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_bench yet |
-| sar10 | logic_reset_unknowns | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_bench yet |
-| sar10 | logic_route_violations | <= 0 |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
-| sar10 | logic_slack_slow | >= 0 ns |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
-| sar10 | logic_slack_fast | >= 0 ns |  |  |  |  | fail: there is no [[bench]] named logic_flow yet |
+| sar10 | logic_bench_failures | <= 0 | 0 |  |  | RTL of the control in Icarus, around the model | pass |
+| sar10 | logic_reset_unknowns | <= 0 | 0 |  |  | RTL of the control in Icarus, around the model | pass |
+| sar10 | logic_route_violations | <= 0 | 0 |  |  | the control through the OpenROAD flow | pass |
+| sar10 | logic_slack_slow | >= 0 ns | 0.3274 |  |  | the control through the OpenROAD flow | pass |
+| sar10 | logic_slack_fast | >= 0 ns | 0.1919 |  |  | the control through the OpenROAD flow | pass |
 | sar10 | full_scale_input | >= 1.01 V | 1.054 | 1.061 | 1.048 | extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | smp_track | <= 0.25 LSB |  | 0.1539 |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | refbuf_settle | <= 0.25 LSB |  | 0.000461 |  | extracted sar10_dac; rest schematic | pass |
 | sar10 | bias_settle | <= 1000 ns | 243.8 | 443.3 | 209.3 | schematic | pass |
 | sar10 | comp_offset | <= 4.5 mV | 0.2197 to 2.808 | 0.4248 to 2.271 | 0.05371 to 3.696 | extracted sar10_comp; rest schematic | pass |
 | sar10 | comp_offset_cm | <= 1 mV | 0.01953 to 0.8789 | 0.01953 to 0.7715 | 0.009766 to 0.9668 | extracted sar10_comp; rest schematic | pass |
+| sar10 | sndr_stretch (stretch) | >= 58 dB | 60.07 | 60.26 | 59.58 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | met (stretch, gates nothing) |
+| sar10 | wake_stretch (stretch) | <= 2 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic | missed (stretch, gates nothing) |
 | sar10_dac | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8833 to 1.068 | 0.8774 to 1.06 | 0.8827 to 1.061 | extracted | pass |
 | sar10_comp | comp_decision_1mV | <= 50 ns |  | 3.929 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
 | sar10_comp | comp_errors | <= 0 | 0 | 0 | 0 | extracted sar10_comp; rest schematic | pass |
 
-Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2; the converter at least 218,512 um2 (section 3).
+Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2; the converter at least 221,191 um2 (section 3).
 
 The convert rows judge the worst distance of a code from the least-squares line through
 the 8 held inputs (0.02 to 0.98 V). The same runs give the converter's offset, +18.4, +19.4
@@ -148,7 +154,8 @@ figures those runs print (CELL.area_um2).
 
 The reference buffer, the sampler, the bias and the power switch are not drawn. The
 converter's area below, printed by doc/area.py from the sign-off runs of the CI run of
-87808d2, adds the drawn blocks' figures, the logic's cell area from Yosys and the device
+466ae17, adds the drawn blocks' figures, the routed logic's core area from the OpenROAD flow
+(logic_flow) and the device
 area of each undrawn block read from its schematic (W x L of each transistor finger, MIM
 capacitor and poly resistor), which leaves out spacing, wells and wiring. Its total is
 therefore a lower bound until those blocks are drawn.
@@ -157,12 +164,12 @@ therefore a lower bound until those blocks are drawn.
 |---|---:|---|
 | sar10_dac | 196,906.6 | drawn: sar10_dac.area_um2 of its sign-off run (build/signoff/sar10_dac/report.json) |
 | sar10_comp | 3,872.5 | drawn: sar10_comp.area_um2 of its sign-off run (build/signoff/sar10_comp/report.json) |
-| sar10_ctrl | 1,378.8 | logic: sum of its cells' Liberty areas (Yosys, build/sar10_ctrl.stat); a lower bound |
+| sar10_ctrl | 4,057.6 | logic: core area of the routed block, OpenROAD flow (build/signoff/sar10/spec/logic_flow/tt/command.log) |
 | sar10_refbuf | 9,962.1 | not drawn: device area of its 42 devices (schematic); a lower bound |
 | sar10_smp | 3,859.4 | not drawn: device area of its 62 devices (schematic); a lower bound |
 | sar10_bias | 6.2 | not drawn: device area of its 5 devices (schematic); a lower bound |
 | sar10_pwr | 2,526.2 | not drawn: device area of its 46 devices (schematic); a lower bound |
-| converter, at least | 218,511.8 | sum of the rows above; a lower bound while blocks are not drawn |
+| converter, at least | 221,190.6 | sum of the rows above; a lower bound while blocks are not drawn |
 
 The plots are made by doc/plot_layout.py from the built GDS.
 
@@ -183,9 +190,13 @@ make test    # build everything, pytest, signoff run on every configuration, pri
 configurations signoff/sar10.toml (the converter), signoff/sar10_dac.toml and
 signoff/sar10_comp.toml (the drawn blocks) side by side, the drawn blocks' at nice 5. A
 whole-converter convert run with the extracted ladder and comparator takes 37 to 48 minutes
-of one thread, and these runs are the longest path: `.ci/run` on a clean clone took 55.8
-minutes on this machine's 8 cores (2026-12-25, commit 87808d2), under the 60-minute bound
-and over the 30 minutes that CI aims at.
+of one thread, and these runs are the longest path; the agreement bench runs the same eight
+inputs again in two decks side by side, and the model's block runs add about 7 minutes of
+one thread at each corner. `.ci/run` on a clean clone of 466ae17 took 63.7 minutes on this
+machine's 8 cores (2026-12-25; a model-runs job at nice 19 shared the machine for part of
+it): the spec checks took 55.3 minutes and the planted faults 8.2 minutes after them. This
+is over the 30 minutes that CI aims at and over the 60 minutes that the drawn-core step set
+as its bound (listed in signoff/pending as ci_time).
 
 Longer runs, outside CI, each writing a record under runs/:
 

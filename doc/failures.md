@@ -283,3 +283,12 @@ front-end run, moved its figures by 14 uV only. Fix: four threshold frames after
 (model/frontend.py) find where q turns on the summing nodes, to a 117 uV bracket at tt; the
 model adds that shift to the comparator's offset (vos_node). With it, the model's codes for
 the same eight inputs were 37, 168, 299, 429, 561, 692, 823, 954 (max difference 1).
+
+## model runs: a mismatch sample past the threshold frames' range (open)
+make model-runs (4 mismatch samples a corner): ff_hot sample 4 stopped in the threshold
+frames, "frame 0 does not turn once from keep to drop: q all 0": on that sample the decision
+turns below the frames' lowest trial (about -2.8 mV at tt's LSB), the comparator's own offset
+on the sample added to the -0.89 mV that the kickback gives at ff_hot. The nominal runs of
+CI are not affected (+0.77, +1.81 and -0.89 mV at tt, ss_cold and ff_hot). Not yet mended:
+the frames could be centred on the comp_offset figure, which is known before they run. The
+sample stays a listed miss in runs/model_runs.md and signoff/pending (model_threshold_range).
