@@ -77,6 +77,7 @@ def model(signoff, run):
     names = [("sndr_db", "SNDR (dB)"), ("enob", "ENOB"), ("sfdr_db", "SFDR (dB)"),
              ("span_v", "input span, code 0 to 1024 (V)"),
              ("comp_offset_mv", "comparator offset, comp_offset method (mV)"),
+             ("threshold_mv", "where the decision turns on the summing nodes, v (mV)"),
              ("comp_noise_uv", "comparator noise, .noise estimate (uV rms at its input)"),
              ("comp_noise_lsb", "the same, referred to vin (LSB rms)"),
              ("ktc_noise_uv", "sampled noise, .noise estimate (uV rms at vin)"),
@@ -119,7 +120,8 @@ def power(found, run):
 
 
 def area(signoff, run):
-    table = script("doc/area.py", signoff)
+    # paths relative to the run's own project folder
+    table = script("doc/area.py", signoff).replace(f"{Path(signoff).resolve().parent.parent}/", "")
     return (f"Areas from {run}, printed by doc/area.py. The blocks that are not drawn count only "
             f"their devices, so the total is a lower bound.\n\n{table}\n\n"
             "![sar10_dac layout](layout_sar10_dac.png)\n\n![sar10_comp layout](layout_sar10_comp.png)")

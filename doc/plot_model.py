@@ -50,6 +50,7 @@ def main(argv):
     freq = np.arange(len(power)) * sine.fs_hz / sine.samples / 1e3
     fig, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.plot(freq[1:], 10 * np.log10(power[1:] / power.max() + 1e-30) + found.signal_dbfs, lw=0.5)
+    axis.plot(freq[sine.cycles], found.signal_dbfs, "o", ms=3)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS")
     axis.set_ylim(-140, 5)

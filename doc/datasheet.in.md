@@ -108,7 +108,9 @@ The real-number model (model/sar10.sv) is the converter as equations around the 
 own RTL. Its parameters come from block runs at the corner of the bench (model/bench.py):
 the ladder's weights at the comparator and the input transfer from a front-end run of the
 analog blocks with the logic's signals from bench sources (extracted ladder and comparator),
-the comparator's offset from the comp_offset method, the comparator's and the sampler's
+the comparator's offset from the comp_offset method and, from threshold frames of the same
+front end, where its decision turns on the summing nodes (its kickback on the unequal top and
+topr moves it by -0.9 to +1.8 mV), the comparator's and the sampler's
 noise from .noise (estimates), and the reference buffer's settling from the refbuf_settle
 method. The model and the transistor converter are compared on the convert bench's eight
 held inputs at tt (row model_agreement).
