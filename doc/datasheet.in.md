@@ -99,8 +99,9 @@ clock period, and by the whole-converter benches at transistor level. The compar
 decides in C10 and in idle cycles while enabled; those decisions are not used.
 
 Wake: with en high, pd falling releases the header; the logic's reset is released once the
-switched rail is up, then two cycles of its reset synchroniser, two of its enable
-synchroniser and one start-up cycle pass before the first S. @WAKE@
+switched rail is up, then two cycles of its reset synchroniser (the enable synchroniser
+fills in the same cycles) and one start-up cycle pass before the first S, whose sampling
+instant is half a cycle later. @WAKE@
 
 ## 6. Transfer, linearity and spectrum (model)
 

@@ -141,8 +141,9 @@ clock period, and by the whole-converter benches at transistor level. The compar
 decides in C10 and in idle cycles while enabled; those decisions are not used.
 
 Wake: with en high, pd falling releases the header; the logic's reset is released once the
-switched rail is up, then two cycles of its reset synchroniser, two of its enable
-synchroniser and one start-up cycle pass before the first S. From pd falling to the sampling edge of the first conversion within 1 LSB of steady state, whole converter at transistor level (the CI run of 2026-12-25 on commit 466ae17): tt 3.66 us, ss_cold 3.66 us, ff_hot 3.66 us; limit 5 us, stretch 2 us.
+switched rail is up, then two cycles of its reset synchroniser (the enable synchroniser
+fills in the same cycles) and one start-up cycle pass before the first S, whose sampling
+instant is half a cycle later. From pd falling to the sampling edge of the first conversion within 1 LSB of steady state, whole converter at transistor level (the CI run of 2026-12-25 on commit 466ae17): tt 3.66 us, ss_cold 3.66 us, ff_hot 3.66 us; limit 5 us, stretch 2 us.
 
 ## 6. Transfer, linearity and spectrum (model)
 
@@ -259,6 +260,6 @@ Every row not met and every part not yet built stands in signoff/pending, which 
 At this datasheet's run the list held:
 
 - refbuf_gbw_off_corner: open: unity-gain frequency of the reference buffer 5.52 MHz at ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high; runs/crossings.md), under the 7 MHz budget (refbuf_settle there 0.00004 LSB); the sign-off corners give 8.29 to 8.52 MHz
-- wake_stretch: missed: 3.66 us at tt, ss_cold and ff_hot against the 2 us stretch target (best figure); the logic spends two clock cycles in each of its reset and enable synchronisers and one start-up cycle before the first S, and the sampling instant is half a cycle into S: at least 3.5 cycles (2.92 us) from pd falling, 2.5 cycles (2.08 us) with no start-up cycle (logic_bench on the model: 3.646 us)
+- wake_stretch: missed: 3.66 us at tt, ss_cold and ff_hot against the 2 us stretch target (best figure); the logic spends two clock cycles in its reset synchroniser (its enable synchroniser fills in the same cycles) and one start-up cycle before the first S, and the sampling instant is half a cycle into S: at least 3.5 cycles (2.92 us) from pd falling, 2.5 cycles (2.08 us) with no start-up cycle (logic_bench on the model: 3.646 us)
 - ci_time: open: .ci/run on a clean clone of 466ae17 took 63.7 minutes on 8 cores (spec 55.3 minutes, then the planted faults 8.2 minutes, of which the bridge-8 fault's model_sndr at three corners is most), over the 60-minute bound and the 30-minute aim; the whole-converter convert runs (37 to 48 minutes of one thread each) and agreement's two half-length decks are the longest path
 - model_threshold_range: open: the model's threshold frames cover about -2.8 to +5.5 mV; make model-runs lost ff_hot mismatch sample 4, whose decision turns below that (doc/failures.md); the CI run of 466ae17 turns at +0.88, +1.81 and -0.89 mV at tt, ss_cold and ff_hot
