@@ -194,7 +194,9 @@ of one thread, and these runs are the longest path; the agreement bench runs the
 inputs again in two decks side by side, and the model's block runs add about 7 minutes of
 one thread at each corner. `.ci/run` on a clean clone of 466ae17 took 63.7 minutes on this
 machine's 8 cores (2026-12-25; a model-runs job at nice 19 shared the machine for part of
-it): the spec checks took 55.3 minutes and the planted faults 8.2 minutes after them. This
+it): the spec checks took 55.3 minutes and the planted faults 8.2 minutes after them. A
+second run, on 241a820 with the machine otherwise idle, took 65.6 minutes (spec 57.2,
+faults 8.3), every configuration again SIGNOFF PASS. This
 is over the 30 minutes that CI aims at and over the 60 minutes that the drawn-core step set
 as its bound (listed in signoff/pending as ci_time).
 

@@ -261,5 +261,5 @@ At this datasheet's run the list held:
 
 - refbuf_gbw_off_corner: open: unity-gain frequency of the reference buffer 5.52 MHz at ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high; runs/crossings.md), under the 7 MHz budget (refbuf_settle there 0.00004 LSB); the sign-off corners give 8.29 to 8.52 MHz
 - wake_stretch: missed: 3.66 us at tt, ss_cold and ff_hot against the 2 us stretch target (best figure); the logic spends two clock cycles in its reset synchroniser (its enable synchroniser fills in the same cycles) and one start-up cycle before the first S, and the sampling instant is half a cycle into S: at least 3.5 cycles (2.92 us) from pd falling, 2.5 cycles (2.08 us) with no start-up cycle (logic_bench on the model: 3.646 us)
-- ci_time: open: .ci/run on a clean clone of 466ae17 took 63.7 minutes on 8 cores (spec 55.3 minutes, then the planted faults 8.2 minutes, of which the bridge-8 fault's model_sndr at three corners is most), over the 60-minute bound and the 30-minute aim; the whole-converter convert runs (37 to 48 minutes of one thread each) and agreement's two half-length decks are the longest path
+- ci_time: open: .ci/run on a clean clone took 63.7 minutes on 466ae17 and 65.6 minutes on 241a820 on 8 cores (spec 55.3 and 57.2 minutes, then the planted faults about 8.2 minutes, of which the bridge-8 fault's model_sndr at three corners is most), over the 60-minute bound and the 30-minute aim; the whole-converter convert runs (37 to 48 minutes of one thread each) and agreement's two half-length decks are the longest path
 - model_threshold_range: open: the model's threshold frames cover about -2.8 to +5.5 mV; make model-runs lost ff_hot mismatch sample 4, whose decision turns below that (doc/failures.md); the CI run of 466ae17 turns at +0.88, +1.81 and -0.89 mV at tt, ss_cold and ff_hot
