@@ -171,13 +171,7 @@ def transfer(params):
 
     def balance(ladder):
         """The input for which p0 + p1 v + p2 v^2 + ladder + kick sits at the threshold."""
-        c = params["p0"] + ladder + params["kick"] - threshold
-        line = -c / params["p1"]
-        if params["p2"] == 0:
-            return line
-        roots = np.roots([params["p2"], params["p1"], c])
-        roots = roots[np.isreal(roots)].real
-        return float(roots[np.argmin(abs(roots - line))]) if len(roots) else line
+        return frontend.input_for(params, threshold - ladder)
 
     return balance(0.0), balance(full), full
 

@@ -196,12 +196,15 @@ def readings(figures, frames, name):
 
 
 def input_for(found, target):
-    """The held input at which u at code 0, after the first decision, is `target`."""
+    """The held input at which u at code 0, after the first decision, is `target`:
+    the root of p0 + kick + p1 v + p2 v^2 = target nearest the straight line's."""
     c = found["p0"] + found["kick"] - target
     line = -c / found["p1"]
-    roots = np.roots([found["p2"], found["p1"], c]) if found["p2"] else np.array([line])
+    if found["p2"] == 0:
+        return line
+    roots = np.roots([found["p2"], found["p1"], c])
     roots = roots[np.isreal(roots)].real
-    return float(roots[np.argmin(abs(roots - line))])
+    return float(roots[np.argmin(abs(roots - line))]) if len(roots) else line
 
 
 # threshold frames: codes around two levels, each tried at two offsets (in half LSB)
@@ -209,7 +212,7 @@ THRESHOLD_CODES = [300, 300, 700, 700]
 THRESHOLD_HALVES = [0, 2, 1, 3]
 
 
-def threshold(corner, ngspice, found, vdd):
+def threshold(corner, ngspice, found):
     """Where the comparator's decision turns, in v read before the falling edge.
 
     Four frames, each with its input set from the fit so that code c sits a
@@ -229,7 +232,7 @@ def threshold(corner, ngspice, found, vdd):
     figures = ngspice(corner, "threshold",
                       deck(corner, inputs, plans, "model threshold: the comparator's decision on the summing nodes"))
     v, q, _ = readings(figures, len(inputs), "threshold")
-    keep = q > vdd / 2
+    keep = q > corner.vdd / 2
     low, high = [], []
     for frame in range(len(inputs)):
         kept, dropped = v[frame, 1:][keep[frame, 1:]], v[frame, 1:][~keep[frame, 1:]]
@@ -259,5 +262,5 @@ def run(corner, ngspice):
     if p1 >= 0:
         raise ValueError(f"frontend: the input does not pull top down (p1 = {p1:g})")
     found.update({"p0": float(p0), "p1": float(p1), "p2": float(p2), "vcm": vcm})
-    found["threshold"], found["threshold_width"] = threshold(corner, ngspice, found, corner.vdd)
+    found["threshold"], found["threshold_width"] = threshold(corner, ngspice, found)
     return found
