@@ -102,10 +102,9 @@ def table(folder, names):
                     corner = record["where"].split()[0]
                     values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
         netlists = {}
-        for item in report["checks"].get("spec", {}).get("items", []):
-            row = rows.get(item["name"])
-            if row is None:
-                continue
+
+        def line(row, status):
+            """One row's line: its figure at each corner, the netlist its bench took."""
             bench = row["figure"].split(".")[0]
             if bench not in netlists:
                 source = SOURCE.get(bench, "")
@@ -113,26 +112,25 @@ def table(folder, names):
                     else source + netlist_of(folder / name, bench, drawn)
             found = values.get(row["name"], {})
             cells = [figure(found[c]) if c in found else "" for c in CORNERS]
-            status = item["status"] if found else f"{item['status']}: {item['text']}"
             label = f"{row['name']} (stretch)" if row.get("stretch", False) else row["name"]
             limit = limit_text(row.get("min"), row.get("max"), row.get("unit", ""))
-            lines.append(f"| {name} | {label} | {limit} | " + " | ".join(cells)
-                         + f" | {netlists[bench]} | {status} |")
+            return f"| {name} | {label} | {limit} | " + " | ".join(cells) + f" | {netlists[bench]} | {status} |"
+
+        for item in report["checks"].get("spec", {}).get("items", []):
+            row = rows.get(item["name"])
+            if row is None:
+                continue
+            found = values.get(row["name"], {})
+            lines.append(line(row, item["status"] if found else f"{item['status']}: {item['text']}"))
         # stretch rows are printed by the run but judged nowhere: met or missed here
         for row in rows.values():
             found = values.get(row["name"], {})
             if not row.get("stretch", False) or not found:
                 continue
-            bench = row["figure"].split(".")[0]
-            if bench not in netlists:
-                netlists[bench] = netlist_of(folder / name, bench, drawn)
-            every = [v for c in found.values() for v in c]
             low, high = row.get("min"), row.get("max")
-            met = all((low is None or v >= low) and (high is None or v <= high) for v in every)
-            cells = [figure(found[c]) if c in found else "" for c in CORNERS]
-            limit = limit_text(low, high, row.get("unit", ""))
-            lines.append(f"| {name} | {row['name']} (stretch) | {limit} | " + " | ".join(cells)
-                         + f" | {netlists[bench]} | {'met' if met else 'missed'} (stretch, gates nothing) |")
+            met = all((low is None or v >= low) and (high is None or v <= high)
+                      for every in found.values() for v in every)
+            lines.append(line(row, f"{'met' if met else 'missed'} (stretch, gates nothing)"))
         areas += [f"\nArea {key.split('.')[0]}: {value:,.1f} um2 ({name} run)."
                   for key, value in sorted(report.get("figures", {}).items()) if key.endswith("area_um2")]
     return "\n".join(lines + areas)
