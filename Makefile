@@ -18,7 +18,7 @@ all: convert
 build: logic layout
 
 # conversion control onto kit cells
-logic: build/sar10_ctrl.spice
+logic: build/sar10_ctrl.spice build/sar10_ctrl_evt.spice build/sar10_evt.spice
 
 build/sar10_ctrl.json: rtl/sar10_ctrl.sv rtl/synth.tcl
 	@mkdir -p build
@@ -26,6 +26,13 @@ build/sar10_ctrl.json: rtl/sar10_ctrl.sv rtl/synth.tcl
 
 build/sar10_ctrl.spice: build/sar10_ctrl.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< rtl/sar10_ctrl.sv $@
+
+# the same netlist event-driven, and the converter that uses it
+build/sar10_ctrl_evt.spice: build/sar10_ctrl.json rtl/to_xspice.py rtl/to_spice.py
+	$(PYTHON) rtl/to_xspice.py $< rtl/sar10_ctrl.sv $@
+
+build/sar10_evt.spice: top/sar10.spice rtl/to_xspice.py
+	$(PYTHON) rtl/to_xspice.py --top $< $@
 
 # the conversion control through the stock OpenROAD flow, into build/flow
 flow:
