@@ -76,8 +76,10 @@ xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1
 xdut   inp inn clk cen q vddc 0  sar10_comp
 xload  q 0 0 vddl vddl qload  sky130_fd_sc_hd__inv_1
 
-.option reltol=1e-5 vntol=1e-8
-.tran 0.1n {6*tck} 0 0.5n
+* 5 ns step limit: the clock's and inputs' corners are breakpoints, and the
+* steps through each decision follow the tolerances
+.option reltol=1e-5 vntol=1e-8 klu
+.tran 0.1n {6*tck} 0 5n
 
 * decision times, clk edge k at tf0 + k*tck
 .meas tran tn1 trig v(clk) val={vdd/2} fall=1 td={tf0+1*tck-5n} targ v(q) val={vdd/2} fall=1 td={tf0+1*tck-5n}

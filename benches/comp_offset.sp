@@ -8,7 +8,11 @@ comp_offset: sar10_comp input-referred offset at three input common-mode levels
 * and sn; the second evaluation starts at 442 ns and q is read 60 ns later.
 * Bisection over d in +-10 mV, 11 halvings: 9.8 uV bracket.
 * Then d = offset +- 50 uV must give q = 1 and 0: search_errors counts misses.
-* vc = 0.35, 0.5, 0.65 V (vcm and vcm +- 0.15 V).
+* vc = 0.5 V first, then 0.35 and 0.65 V (vcm and vcm +- 0.15 V).
+* At 0.35 and 0.65 V a halving more than 1.25 mV from the 0.5 V offset is not
+* simulated but given its side's answer (q = 1 above, 0 below); the bracket is
+* then the full bisection's, unless one of its ends came from such an answer:
+* then the full bisection is run.
 * offset_mv: worst |offset|; offset_cm_mv: largest change from vcm to vcm +- 0.15 V.
 * A search that stays at +-10 mV reports 10 mV, over the row's limit.
 
@@ -71,33 +75,67 @@ xcen   0 0 0 vddl vddl cen  sky130_fd_sc_hd__inv_1
 * q loaded by a logic input
 xload  q 0 0 vddl vddl qload  sky130_fd_sc_hd__inv_1
 
-* tolerances far below the 10 uV bracket; 0.5 ns step limit, trtol 1
-.option reltol=1e-5 vntol=1e-8 trtol=1
+* tolerances far below the 10 uV bracket; trtol 1 holds the steps small
+* through each decision, whose clock corners are breakpoints; the 5 ns step
+* limit spans the rest (at 20 ns the step into the read evaluation moved a
+* crossing by 2 uV)
+.option reltol=1e-5 vntol=1e-8 trtol=1 klu
 
 .control
 save q vddc
-set vcs = ( 0.35 0.5 0.65 )
+set vcs = ( 0.5 0.35 0.65 )
 set offs = ( )
 set nerr = 0
 foreach vc $vcs
-  set lo = -10e-3
-  set hi = 10e-3
-  repeat 11
-    let mid = ($lo + $hi) / 2
-    let vp = $vc + mid / 2
-    let vn = $vc - mid / 2
-    set dmid = "$&mid"
-    alter vsp dc = $&vp
-    alter vsn dc = $&vn
-    tran 100p 502n 0 0.5n
-    let qend = v(q)[length(v(q)) - 1]
-    let vhalf = v(vddc)[length(v(q)) - 1] / 2
-    if qend gt vhalf
-      set hi = $dmid
-    else
-      set lo = $dmid
+* halvings simulated for d in [wlo, whi]: all at 0.5 V, then within 1.25 mV of its offset
+  set wlo = -1
+  set whi = 1
+  if $vc ne 0.5
+    let w = $offs[1] - 1.25e-3
+    set wlo = "$&w"
+    let w = $offs[1] + 1.25e-3
+    set whi = "$&w"
+  end
+  repeat 2
+    set lo = -10e-3
+    set hi = 10e-3
+    set loa = 0
+    set hia = 0
+    repeat 11
+      let mid = ($lo + $hi) / 2
+      set dmid = "$&mid"
+      if mid gt $whi
+        set hi = $dmid
+        set hia = 1
+      else
+        if mid lt $wlo
+          set lo = $dmid
+          set loa = 1
+        else
+          let vp = $vc + mid / 2
+          let vn = $vc - mid / 2
+          alter vsp dc = $&vp
+          alter vsn dc = $&vn
+          tran 100p 502n 0 5n
+          let qend = v(q)[length(v(q)) - 1]
+          let vhalf = v(vddc)[length(v(q)) - 1] / 2
+          if qend gt vhalf
+            set hi = $dmid
+            set hia = 0
+          else
+            set lo = $dmid
+            set loa = 0
+          end
+          destroy all
+        end
+      end
     end
-    destroy all
+* an end of the bracket taken, not simulated: the full bisection
+    if $loa + $hia eq 0
+      break
+    end
+    set wlo = -1
+    set whi = 1
   end
   let off = ($lo + $hi) / 2
   set off = "$&off"
@@ -109,7 +147,7 @@ foreach vc $vcs
     let vn = $vc - d / 2
     alter vsp dc = $&vp
     alter vsn dc = $&vn
-    tran 100p 502n 0 0.5n
+    tran 100p 502n 0 5n
     let qend = v(q)[length(v(q)) - 1]
     let vhalf = v(vddc)[length(v(q)) - 1] / 2
     let qwant = $sg gt 0
@@ -123,8 +161,8 @@ foreach vc $vcs
 end
 
 * figures, in mV
-let offset_vcm035_mv = $offs[1] * 1e3
-let offset_vcm050_mv = $offs[2] * 1e3
+let offset_vcm050_mv = $offs[1] * 1e3
+let offset_vcm035_mv = $offs[2] * 1e3
 let offset_vcm065_mv = $offs[3] * 1e3
 let offset_mv = max(abs(offset_vcm035_mv), max(abs(offset_vcm050_mv), abs(offset_vcm065_mv)))
 let offset_cm_mv = max(abs(offset_vcm035_mv - offset_vcm050_mv), abs(offset_vcm065_mv - offset_vcm050_mv))

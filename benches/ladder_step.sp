@@ -11,7 +11,7 @@ ladder_step: sar10_dac codes 0, 511, 512, 1023, each after a ladder reset
 
 
 .param trise = 20n                      $ rst rises, bits already 0
-.param tfall = 2u                       $ rst falls: bridge nodes and top reset
+.param tfall = 400n                     $ rst falls: 380 ns leave the nodes within 0.1 uV of reset (ss_cold)
 .param tcode = {tfall+417n}             $ code applied
 .param tread = {tcode+400n}             $ vdac read
 .param tend  = {tcode+417n}             $ bits back to 0
@@ -88,7 +88,10 @@ srst   top   vcms  rst  0  swrst          $ bench reset of top while rst is high
 vunit  unit  0  pwl(0 0  {4*tseg} 1)
 xunit  unit  0  sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
-.tran 2n {4*tseg+400n}
+* reltol 1e-4, 20 ns step limit: step_lsb within 2e-3 LSB of a 0.5 ns, reltol 1e-5
+* run on 14 samples (ngspice's 1e-3 at a 2 ns step limit: up to 1.5e-2 LSB off)
+.option reltol=1e-4 klu
+.tran 2n {4*tseg+400n} 0 20n
 
 * codes
 .meas tran v0    find v(vdac) at={0*tseg+tread}
