@@ -10,7 +10,7 @@ export TERM   ?= xterm
 # one thread a ngspice run: the runs themselves go in parallel
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build logic layout flow convert model-runs crossings convert-sample vcm-kick test pytest signoff clean
+.PHONY: all build logic layout flow convert model-runs crossings convert-sample vcm-kick stress test pytest signoff clean
 
 # default: build, then convert eight inputs at typical
 all: convert
@@ -76,6 +76,12 @@ convert-sample: build
 vcm-kick: build
 	signoff sim runs/vcm_kick.toml vcm_kick --corner tt,ss_cold,ff_hot -j 3 --out build/vcm_kick
 
+# terminal-pair stress of every analog block's devices in the converter (outside CI)
+STRESS_CORNER ?= ff_hot
+
+stress: build
+	$(PYTHON) runs/run_stress.py $(STRESS_CORNER)
+
 # checks
 test: build pytest signoff
 
@@ -83,11 +89,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations run beside the converter's, whose whole-converter
-# benches are the longest path: at a lower priority (nice 5), so that the converter's
-# runs keep most of a core each while all are busy. Their logs are printed once all
-# have ended.
+# benches are the longest path: at a lower priority (nice 5) and one run at a time,
+# so that the converter's runs keep most of a core each while all are busy. Their
+# logs are printed once all have ended.
 BLOCK_CONFIGS := $(filter-out signoff/sar10.toml,$(CONFIGS))
-BLOCK_JOBS    ?= 2
+BLOCK_JOBS    ?= 1
 
 signoff: build
 	@mkdir -p build/logs; status=0; pids=""; \

@@ -5,6 +5,9 @@ sar10 convert: eight held inputs from 2 to 98 % of 1.0 V
 * The first conversion follows the wake; the next eight take the inputs below,
 * each changed in the middle of the previous conversion.
 
+* device under test: the control event-driven, its output cells at transistor level
+.include ../build/sar10_evt.spice
+Xdut vdd 0 vin vref ibias clk pd en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar10_evt
 .include pins.sp
 
 .param tpd = 0.5u
@@ -27,7 +30,7 @@ Vvin vins 0 pwl(0 {vin_low}
 .save v(xdut.zero) v(xdut.vdac) v(xdut.top) v(xdut.topr) v(xdut.vrp) v(xdut.vcm)
 .save v(xdut.q) v(xdut.b9) v(xdut.b8) v(xdut.b7) v(xdut.vdd_sw)
 
-.tran 10n 95u 0 5n uic
+.tran 10n 95u 0 20n uic
 
 .control
 run

@@ -5,6 +5,9 @@ sar10 pd_current: power-down with the clock running, vin at 0, 0.5 and 1.0 V
 * pd is high from power-up, so the switched rail starts discharged. Each window
 * is three clock periods long, so the clock pin's charge averages out.
 
+* device under test: the control as kit cells at transistor level
+.include ../top/sar10.spice
+Xdut vdd 0 vin vref ibias clk pd en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar10
 .include pins.sp
 
 Vpd  pd   0 pwl(0 0 {tpow} {vdd})

@@ -1,15 +1,12 @@
 * ------------------------------------------------------------------------------
 * pins.sp  sar10 with its bench sources and output loads
 * ------------------------------------------------------------------------------
-* Included by the whole-converter decks, which add vin, pd, en and the analysis.
-
-.include ../top/sar10.spice
+* Included by the whole-converter decks after their device under test, Xdut,
+* which must be the deck's first kit instance (see top/sar10.spice). The decks
+* add vin, pd, en and the analysis.
 
 .param tclk = 833.333n
 .param tpow = 100n
-
-* device under test, the deck's first kit instance (see top/sar10.spice)
-Xdut vdd 0 vin vref ibias clk pd en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar10
 
 * supplies, ramped from zero at power-up
 * The output loads have a supply of their own, so that i(Vvdd) is the

@@ -14,18 +14,20 @@ def judge(found):
     """The line through the last eight conversions; the first one follows the wake."""
     if len(found) < INPUTS + 1:
         raise waves.WaveError(f"the record holds {len(found)} conversions, not {INPUTS} after the first")
-    used = found[-INPUTS:]
+    return fit(found[-INPUTS:])
+
+
+def fit(used):
+    """The least-squares line through eight conversions of distinct inputs."""
+    if len(used) != INPUTS:
+        raise waves.WaveError(f"{len(used)} conversions, not {INPUTS}")
     levels = sorted(conversion.vin for conversion in used)
     if min(b - a for a, b in zip(levels, levels[1:])) < 1e-3:
         raise waves.WaveError("two of the eight inputs are less than 1 mV apart")
     return used, linefit.fit([c.vin for c in used], [c.code for c in used])
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    record = waves.load(folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS])
-    used, line = judge(frames.conversions(record, vdd))
+def report(used, line):
     for number, conversion in enumerate(used):
         print(f"vin_{number} = {conversion.vin:.6f}")
         print(f"code_{number} = {conversion.code}")
@@ -34,6 +36,13 @@ def main():
     print(f"offset_lsb = {line.intercept:.4f}")
     print(f"full_scale_v = {line.full_scale:.5f}")
     print(f"code_error_lsb = {line.worst:.4f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = waves.load(folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS])
+    report(*judge(frames.conversions(record, vdd)))
 
 
 if __name__ == "__main__":

@@ -39,6 +39,8 @@ def main():
         print(f"code_{number} = {each.code}")
     print(f"steady_code = {found[-1].code}")
     print(f"first_valid_code = {conversion.code}")
+    # the code itself is presented one frame after its sampling edge, with eoc
+    print(f"first_code_us = {(conversion.presented - releases[0]) * 1e6:.4f}")
     print(f"wake_us = {delay * 1e6:.4f}")
 
 

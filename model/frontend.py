@@ -137,7 +137,7 @@ def deck(corner, inputs, plans, title):
     lines += [
         ".option reltol=1e-4 trtol=1 klu",
         ".save v(top) v(topr) v(vcm) v(vin) v(q)",
-        f".tran 10n {stop:.6e} 0 5n uic",
+        f".tran 10n {stop:.6e} 0 20n uic",
     ]
     for frame, trial, when in reads:
         lines.append(f".meas tran top_{frame}_{trial} find v(top) at={when:.6e}")
