@@ -221,6 +221,10 @@ module logic_bench;
         #(TCLK / 8 - 1);
     endtask
 
+    // comparator decisions: clk falling with cen high
+    int decisions = 0;
+    always @(negedge clk) if (!pd && dut.ctrl.cen === 1'b1) decisions++;
+
     // sampling instants, for the latency in time
     realtime zero_fell = 0.0;
     always @(negedge dut.ctrl.zero) zero_fell = $realtime;
@@ -270,7 +274,10 @@ module logic_bench;
         after_edges(3);
         expect_reset_state("pd high from time 0");
         pd = 1'b0;
+        first = decisions;
         latency("wake with en high", SYNC + startup + 1, wake_us);
+        // the start-up cycle's decision, then C0 to C10
+        expect_int("wake with en high: decisions to the first eoc", decisions - first, startup + 11);
 
         // codes across the span, back to back
         first = codes_checked;
@@ -344,9 +351,14 @@ module logic_bench;
         en = 1'b0;
         after_edges(3);
         pd = 1'b0;
+        first = decisions;
         eocs_over("woken with en low", 3 * FRAME, 0);
+        expect_int("woken with en low: decisions in the idle", decisions - first, 0);
         en = 1'b1;
+        first = decisions;
         latency("en raised after a wake with en low", SYNC + 1, unused_us);
+        // no decision before the frame: the first one, in C0, follows the idle
+        expect_int("en raised after a wake with en low: decisions to the first eoc", decisions - first, 11);
         eocs_over("after en raised", 3 * FRAME, 3);
 
         // en falls while pd is high: no frame after the wake

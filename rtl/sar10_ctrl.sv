@@ -145,11 +145,14 @@ module sar10_ctrl #(
     // switch is open, so after reset and in idle it is open and the first S
     // after a wake samples with a charged capacitor; the summing node and the
     // ladder are held at their reset levels in idle.
-    // The comparator decides in every cycle but S while enabled, in C10 and
-    // before the first frame too, with its decision unused there: its PMOS
-    // source node then starts every C0 from the same state, one idle cycle
-    // after a decision, and the first frame after a wake gets the same kick
-    // on top and topr as every later one.
+    // The comparator decides in every cycle but S while enabled, in C10 too,
+    // with its decision unused there: its PMOS source node then starts every
+    // C0 of a running stream from the same state, one idle cycle after a
+    // decision. After a wake with en high it also decides in the start-up
+    // cycle, so the first frame gets the same kick on top and topr as every
+    // later one. While en is low it rests, and a frame started by en rising
+    // from idle has no decision before it: its first decision, in C0, follows
+    // a rest as long as the idle.
     logic tracking;
     logic resetting;
     logic released;
