@@ -4,9 +4,11 @@
 """Command benches of the real-number model (signoff: command, with the cells).
 
     python3 -m model.bench sndr        block runs, then a -1 dBFS near-Nyquist sine
+    python3 -m model.bench ladder      the ladder's weights from its own run, then a ramp
+                                       through the model with an ideal front end
     python3 -m model.bench agreement   block runs and the transistor converter at one
-                                       corner, then the convert bench's eight held inputs
-                                       through both (two decks of four, side by side)
+                                       corner (its control event-driven), then the convert
+                                       bench's eight held inputs through both
 
 Run from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_VDD and SIGNOFF_CORNER set, as signoff does. Every deck includes the
@@ -141,8 +143,7 @@ def block_runs(corner):
         "comp_noise_v": comp_noise["rms_v"],
         "ktc_v": ktc["rms_v"], "seed": SEED,
     }
-    path = corner.folder / "params.txt"
-    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in params.items()))
+    path = write_params(corner, params)
     terms = {
         "block_runs_s": time.time() - started,
         "frontend_residual_uv": front["residual"] * 1e6,
@@ -157,6 +158,13 @@ def block_runs(corner):
         "settle_share": settle,
     }
     return params, path, terms
+
+
+def write_params(corner, params):
+    """The model's parameter file in the corner's folder, in the order sar10.sv reads."""
+    path = corner.folder / "params.txt"
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in params.items()))
+    return path
 
 
 def transfer(params):
@@ -218,30 +226,33 @@ def sndr(corner):
     print(f"sndr_db = {found.sndr_db:.4f}")
 
 
-# The convert bench's eight held inputs, in two halves that run side by side:
-# each deck wakes the converter and converts its first level twice (the first
-# conversion follows the wake), then the next three, one a frame.
-HALVES = [[0.02, 0.157, 0.294, 0.431], [0.569, 0.706, 0.843, 0.98]]
-CHANGE = 19.168e-6     # as in benches/convert.sp: levels change in mid-frame
-END = 56e-6            # the fifth code is presented by 55 us
+RAMP_HITS = 16
 
 
-def convert_deck(corner, levels):
-    """The convert bench's deck for this corner's cells, with its own held levels."""
-    pins = (ROOT / "benches/pins.sp").read_text().replace(".include ../top/sar10.spice", (ROOT / "top/sar10.spice").read_text())
-    title, body = (ROOT / "benches/convert.sp").read_text().split("\n", 1)
-    body = body.replace(".include pins.sp", pins)
-    source = re.search(r"^Vvin vins 0 pwl\(.*?\)\s*$", body, re.MULTILINE | re.DOTALL)
-    stop = re.search(r"^\.tran 10n 95u ", body, re.MULTILINE)
-    if not source or not stop:
-        raise RunError("benches/convert.sp: no Vvin source or no .tran 10n 95u line to take")
-    points = [f"0 {levels[0]}"]
-    for number, (before, level) in enumerate(zip(levels, levels[1:])):
-        when = CHANGE + number * 10e-6
-        points.append(f"{when:.4e} {before} {when + 1e-9:.4e} {level}")
-    body = body.replace(source.group(0), f"Vvin vins 0 pwl({' '.join(points)})\n")
-    body = body.replace(stop.group(0), f".tran 10n {END:.3e} ")
-    return corner.deck(title + " (agreement: " + ", ".join(f"{v:g}" for v in levels) + " V)", body)
+def ladder_linearity(corner):
+    """The ladder's weights from its block run, then the model, its front end ideal
+    and its noise off, converts a ramp: the static DNL and INL are the ladder's."""
+    from measure import linearity, record as records
+    from model import ladder
+
+    weights = ladder.run(corner, ngspice)
+    full = sum(weights) + weights[0]            # code 1024 at 1.0 V
+    params = {"p0": 0.0, "p1": -full, "p2": 0.0, **{f"a{k}": weights[k] for k in range(BITS)},
+              "c2": 0.0, "kick": 0.0, "settle": 0.0, "vos": 0.0, "vos_node": 0.0,
+              "comp_noise_v": 0.0, "ktc_v": 0.0, "seed": SEED}
+    path = write_params(corner, params)
+    levels = np.linspace(-0.02, 1.02, int(round(1.04 * 2 ** BITS)) * RAMP_HITS)
+    level_file = corner.folder / "ramp_levels.txt"
+    level_file.write_text("".join(f"{v:.9f}\n" for v in levels))
+    record = corner.folder / "ramp_record.txt"
+    simulate_model(corner, path, record, len(levels), [f"+levels={level_file}", "+ramp"])
+    found = linearity.measure(records.load(record).codes, BITS)
+    for bit, weight in enumerate(weights):
+        print(f"weight_{bit}_mv = {weight * 1e3:.6f}")
+    print(f"hits_per_code = {found.hits_per_code:.2f}")
+    print(f"missing_codes = {found.missing_codes}")
+    print(f"inl_lsb = {abs(found.inl_max_lsb):.4f}")
+    print(f"dnl_lsb = {abs(found.dnl_max_lsb):.4f}")
 
 
 def child_seconds():
@@ -251,32 +262,18 @@ def child_seconds():
 
 
 def agreement(corner):
-    from measure import frames, record as records, waves
+    from benches import whole
+    from measure import record as records
 
-    # the transistor converter runs beside the block runs, in two halves
-    runs = []
-    for half, levels in enumerate(HALVES):
-        folder = corner.folder / f"convert_{half}"
-        folder.mkdir(exist_ok=True)
-        (folder / "convert.sp").write_text(convert_deck(corner, levels))
-        runs.append((folder, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder,
-                                              stdout=open(folder / "convert.log", "w"), stderr=subprocess.STDOUT)))
+    # the transistor converter, its control event-driven, runs beside the block runs
+    held = whole.levels()
+    folder, run = whole.start_convert(corner, whole.EVENTS, held)
     params, path, terms = block_runs(corner)
-    # only the two transistor runs are reaped from here on: their CPU time
+    # only the transistor run is reaped from here on: its CPU time
     before = child_seconds()
-    for folder, run in runs:
-        run.wait()
+    found = whole.finish_convert(corner, folder, run, held)
     seconds = child_seconds() - before
-    used, found = [], 0
-    for (folder, run), levels in zip(runs, HALVES):
-        if run.returncode != 0:
-            raise RunError(f"{folder.name}: ngspice exit {run.returncode}; see {folder / 'convert.log'}")
-        conversions = frames.conversions(waves.load(folder / "convert.dat", needed=["vin", "zero", "eoc", *frames.BITS]),
-                                         corner.vdd)
-        if len(conversions) != len(levels) + 1:
-            raise RunError(f"{folder.name}: {len(conversions)} conversions, not {len(levels) + 1}")
-        used += conversions[1:]
-        found += len(conversions)
+    used = found[1:]
     levels = corner.folder / "levels.txt"
     levels.write_text("".join(f"{c.vin:.9f}\n" for c in used))
     record = corner.folder / "levels_record.txt"
@@ -290,11 +287,11 @@ def agreement(corner):
         worst = max(worst, abs(int(code) - conversion.code))
     for name, value in terms.items():
         print(f"{name} = {value:.6g}")
-    # speed, one thread each: conversions (those after the wakes included) a
-    # CPU second of the two ngspice runs, and of the model's run
+    # speed, one thread each: conversions (the wake's included) a CPU second
+    # of the ngspice run, and of the model's run
     if seconds <= 0 or model_seconds <= 0:
         raise RunError(f"no CPU time taken by the runs (ngspice {seconds} s, model {model_seconds} s)")
-    transistor_rate = found / seconds
+    transistor_rate = len(found) / seconds
     model_rate = (len(used) + 1) / model_seconds
     print(f"transistor_conversions_per_s = {transistor_rate:.6g}")
     print(f"model_conversions_per_s = {model_rate:.6g}")
@@ -303,11 +300,11 @@ def agreement(corner):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("sndr", "agreement"):
+    benches = {"sndr": sndr, "agreement": agreement, "ladder": ladder_linearity}
+    if len(argv) != 2 or argv[1] not in benches:
         sys.exit(__doc__)
     try:
-        corner = Corner()
-        (sndr if argv[1] == "sndr" else agreement)(corner)
+        benches[argv[1]](Corner())
     except (RunError, ValueError, subprocess.CalledProcessError) as failed:
         print(f"model bench failed: {failed}", file=sys.stderr)
         return 1
