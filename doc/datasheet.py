@@ -31,9 +31,9 @@ def values(signoff):
     return found
 
 
-def printed(signoff, bench, corner):
-    """The name = number figures of one command bench's run."""
-    log = Path(signoff) / f"sar10/spec/{bench}/{corner}/command.log"
+def printed(signoff, bench, corner, log="command.log"):
+    """The name = number figures of one command bench's run (or of a deck's post script)."""
+    log = Path(signoff) / f"sar10/spec/{bench}/{corner}/{log}"
     figures = {}
     for line in log.read_text().splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -55,18 +55,24 @@ def electrical(signoff, run):
 The table holds every row of the sign-off configurations at every corner, from {run}:
 the limit, the figure at each corner (the range over mismatch samples or swept points where
 there are several), which subcircuits the bench took from their extracted layout, and the
-status. Rows named model_sndr, sndr and sndr_stretch come from the real-number model with
-that corner's block-run parameters; agreement compares the model with the transistor
-converter; the logic rows come from the control's own bench and flow; every other row is a
-transistor-level simulation. Printed by doc/results_table.py.
+status. The rows sndr and sndr_stretch come from the real-number model with that corner's
+block-run parameters, model_ladder_dnl from the model with the extracted ladder's weights and
+an ideal front end; model_agreement compares the model with the transistor converter; the
+logic rows come from the control's own bench and flow; every other row is a transistor-level
+simulation, and the Netlist column says how its whole-converter decks ran the control (kit
+cells at transistor level, or event-driven with every output port driven by a kit cell).
+Printed by doc/results_table.py.
 
 {table}"""
 
 
-def wake(found, run):
+def wake(signoff, found, run):
     figures = ", ".join(f"{c} {found['wake_to_valid_sample'][c][0]:.2f} us" for c in CORNERS)
+    codes = ", ".join(f"{c} {printed(signoff, 'wake', c, 'post.log')['first_code_us']:.2f} us" for c in CORNERS)
     return (f"From pd falling to the sampling edge of the first conversion within 1 LSB of steady "
-            f"state, whole converter at transistor level ({run}): {figures}; limit 5 us, stretch 2 us.")
+            f"state, whole converter at transistor level with the control event-driven ({run}): "
+            f"{figures}; limit 5 us, stretch 2 us. That conversion's code is presented with eoc one "
+            f"frame later, from pd falling (same runs): {codes}.")
 
 
 def model(signoff, run):
@@ -142,7 +148,7 @@ def main(argv):
     signoff, run = argv[1], argv[2]
     found = values(signoff)
     text = (ROOT / "doc/datasheet.in.md").read_text()
-    fills = {"@ELECTRICAL@": electrical(signoff, run), "@WAKE@": wake(found, run), "@MODEL@": model(signoff, run),
+    fills = {"@ELECTRICAL@": electrical(signoff, run), "@WAKE@": wake(signoff, found, run), "@MODEL@": model(signoff, run),
              "@POWER@": power(found, run), "@AREA@": area(signoff, run), "@PENDING@": pending()}
     for marker, body in fills.items():
         if marker not in text:

@@ -282,3 +282,74 @@ ladder and single-device ngspice decks.
      - minor
      - Figures taken from runs only.
      - full_scale_input row at every corner.
+
+6. Review of the built converter
+--------------------------------
+
+The converter as built (CI of f0ed07d, every configuration SIGNOFF PASS) was
+reviewed for the cost of its sign-off, the stress on its devices and the mode
+changes that no transistor bench covered. The table gives each finding with its
+failing case, severity, fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Sign-off cost
+     - ``.ci/run`` on a clean clone of f0ed07d used about 435 CPU-minutes and
+       71 minutes on 8 cores; a 2-core machine cannot finish it within CI's
+       120 minutes. The control's kit cells are about 1,540 of the 2,170
+       MOSFETs of every whole-converter run.
+     - serious
+     - The control runs event-driven (XSPICE gates from the same Yosys
+       netlist, every output port driven by a kit cell at transistor level) in
+       convert, agreement, enable_idle, smp_stress and wake at ss_cold and
+       ff_hot; wake at tt and active_power keep the kit cells. A 20 ns step
+       limit in the whole-converter decks and the model's front end,
+       active_power over one frame, the bridge-8 fault on the model's ladder
+       bench, cheaper comp_offset, ladder_step and comp_delay decks, and the
+       drawn ladder's configuration without a second copy of ladder_step.
+       The budget of 200 CPU-minutes and 35 minutes is not reached: ci_time
+       stays in signoff/pending with its figures.
+     - runs/ci_cost.md (each change against the figures before it); README
+       section 4 (CI's CPU and wall time).
+   * - Oxide stress
+     - ff_hot, enable after 30 us of idle, vin 0.98 V: v(gate) - v(bh) of the
+       sampler's XMs reached 2.56 V and v(gate) 2.84 V at every rising trk,
+       against a highest supply of 1.98 V; XMs and XMb9 also saw
+       vin + vdd from gate to bulk while tracking.
+     - serious
+     - The boost is taken from the hold node: Cb's bottom plate follows bh,
+       so the gate sits Vcb above bh as Ch charges; XMs and XMb9 sit in a
+       p-well on that node inside a deep n-well; filtered control edges, a
+       16 um bottom-plate switch that holds bh whenever trk is low
+       (sar10_smp, doc/failures.md). The sampler's hold input is no longer
+       used; the control still drives it.
+     - Project row smp_stress at ff_hot (every terminal pair of every device
+       of sar10_smp over whole frames at vin 0 and 1.0 V, raw time points);
+       the other blocks once at ff_hot in runs/stress.md (make stress), whose
+       figures over 1.98 V stand in signoff/pending (block_stress).
+   * - Enable from idle
+     - pd low, en low for a long idle, then en high: the frame starts with the
+       comparator rested as long as the idle, unlike the wake path, where a
+       start-up cycle gives it one decision first. Review runs after 30 us of
+       idle gave the steady code at tt (0.5 V) and ff_hot (0.98 V).
+     - moderate, not confirmed
+     - None needed: the first code equals the steady code. The control's
+       comment states what it does on both paths.
+     - Project row enable_idle at ff_hot (first code after 30 us of idle less
+       the steady code); logic_bench counts the comparator's decisions in the
+       idle (none) and before the first code on both paths.
+   * - Wake claim
+     - README and datasheet promised a valid code within 4 us of wake, which
+       no run measured: 3.66 us is the sampling edge of the first valid
+       conversion, whose code is presented one frame later.
+     - documents
+     - Both figures stated, each with its run; the wake bench prints the
+       time of the first valid code (first_code_us).
+     - wake at every corner.

@@ -11,7 +11,8 @@ configuration, and the rows' limits from signoff/NAME.toml and the files it
 includes. One line a row: its limit, the figure at tt, ss_cold and ff_hot (the
 range over mismatch samples or swept points where there are several), which of
 the bench's subcircuits were extracted from their layout (read from the first
-run's cells.spice) and the status that the run gave. Rows the run could not
+run's cells.spice), how its whole-converter decks ran the control (their Xdut
+line) and the status that the run gave. Rows the run could not
 measure are printed with its text.
 """
 import csv
@@ -25,6 +26,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # benches whose figures are not a transistor simulation of the netlist alone
 SOURCE = {
     "model_sndr": "model, from block runs on: ",
+    "model_ladder": "model, from block runs on: ",
     "agreement": "model against transistors on: ",
     "logic_bench": "RTL of the control in Icarus, around the model",
     "logic_flow": "the control through the OpenROAD flow",
@@ -77,6 +79,25 @@ def netlist_of(folder, bench, drawn):
     return "extracted"
 
 
+def control_view(folder, bench):
+    """How the whole-converter decks of a bench ran the control, corner by corner: kit
+    cells (sar10) or event-driven (sar10_evt), read from each run's Xdut line."""
+    views = {}
+    for run in sorted((folder / "spec" / bench).glob("*")):
+        for deck in run.rglob("*.sp"):
+            for line in deck.read_text().splitlines():
+                words = line.split()
+                if words and words[0].lower() == "xdut" and words[-1] in ("sar10", "sar10_evt"):
+                    views.setdefault(words[-1], set()).add(run.name.split("_sample")[0])
+    if not views:
+        return ""
+    names = {"sar10": "kit cells", "sar10_evt": "event-driven"}
+    if len(views) == 1:
+        return f"; control {names[next(iter(views))]}"
+    return "; control " + ", ".join(f"{names[view]} at {', '.join(sorted(corners, key=CORNERS.index))}"
+                                    for view, corners in sorted(views.items()))
+
+
 def figure(values):
     values = sorted(values)
     text = lambda v: f"{v:.4g}"
@@ -108,8 +129,9 @@ def table(folder, names):
             bench = row["figure"].split(".")[0]
             if bench not in netlists:
                 source = SOURCE.get(bench, "")
-                netlists[bench] = source if source and not source.endswith(": ") \
-                    else source + netlist_of(folder / name, bench, drawn)
+                netlists[bench] = (source if source and not source.endswith(": ")
+                                   else source + netlist_of(folder / name, bench, drawn)) \
+                    + control_view(folder / name, bench)
             found = values.get(row["name"], {})
             cells = [figure(found[c]) if c in found else "" for c in CORNERS]
             label = f"{row['name']} (stretch)" if row.get("stretch", False) else row["name"]

@@ -8,8 +8,8 @@ estimate from .noise (ngspice has no periodic noise analysis), and is marked so.
 
 sar10 is a 10-bit successive-approximation ADC for a wearable vital-signs patch. It converts
 one single-ended input from 0 to about 1.05 V at 100 kS/s from a 1.2 MHz clock, sleeps
-behind a power-down header, and gives its first valid code within 4 us of wake. Its DAC is
-a voltage-mode C-2C bridge ladder of unit and double-unit cap_mim_m3_1 capacitors, switched
+behind a power-down header, and takes its first valid sample within 5 us of wake, whose code
+is presented one frame later (section 5). Its DAC is a voltage-mode C-2C bridge ladder of unit and double-unit cap_mim_m3_1 capacitors, switched
 between the buffered reference and ground by CMOS transmission-gate drivers, untrimmed. The
 ladder output and the held input meet on a charge-summing node reset to vcm at the sampling
 instant (bottom-plate sampling), so each final comparator decision is taken near vcm.

@@ -292,3 +292,74 @@ on the sample added to the -0.89 mV that the kickback gives at ff_hot. The nomin
 CI are not affected (+0.88, +1.81 and -0.89 mV at tt, ss_cold and ff_hot in the run of 466ae17). Not yet mended:
 the frames could be centred on the comp_offset figure, which is known before they run. The
 sample stays a listed miss in runs/model_runs.md and signoff/pending (model_threshold_range).
+
+## sar10_smp: input switch oxide at vin + vdd while tracking
+smp_stress at ff_hot (whole converter, `signoff sim`, the sampler as it stood at f0ed07d): 2.862 V gate-bulk on XMs and XMb9
+at the S of the frame that samples 1.0 V, and 2.589 V gate-drain on XMs as trk rose with bh at vss.
+Cause: the gate was boosted to vin + Vcb from the input side while bh still sat at vss, and both
+devices had their bulk on vss for the whole tracking phase. Fix: Cb's bottom plate bb follows bh
+through XMb9 (not vin), so the gate sits Vcb above bh as bh charges; XMs and XMb9 share a p-well on
+bb in a deep n-well on bt. XMs then shows 1.858 V at most (gate-drain, gate-source, gate-bulk).
+
+## sar10_smp: bb merged into bh moved the stress to the PMOS
+Scratch run of the sampler with its neighbours' loads (ff_hot, vin 1.0 V): 2.569 V gate-drain on XMb3
+as trk fell. Cause: with Cb's bottom plate on bh, bt stayed at vin + Vcb until XMbh closed, while
+the gate was already at vss. Fix: a separate bb that XMb4 drops as trk falls, so bt and the gate
+fall together.
+
+## sar10_smp: rail overshoot at every edge once the boost was fixed
+smp_stress at ff_hot after the bootstrap fix: 2.165 V. Cause: the control's
+output buffers (kit buf_1 fed 0.1 ns edges) swing trk, hold and zero 0.1 V past the rails; the
+sampler's own inverters kicked their loads past the rails; the NAND stack's floating node fell to
+-0.2 V; bb and the gate floated for a moment as trk rose and Cb's pull dropped them 0.1 to 0.3 V
+below vss; and bh, left floating through the wake, met the first S at 0.5 V (2.14 V gate-source).
+Longer channels on the inverters made the kicks larger (2.035 V, scratch). Fix: 1 ns poly-MIM
+filters on trk, zero and between the inverters; holdg from trkd alone, so bh is tied to vss
+whenever trk is low; XMb4h and XMb11 hold bb and the gate until holdg falls.
+
+## sar10_smp: ladder steps kick bh below vss under the bottom-plate switch's gate
+smp_stress at ff_hot, one fix later: 2.214 V gate-drain on XMbh. Cause: the ladder's reset
+in S (0.77 V in 0.5 ns) and its trials move top, and Ch carries the step to bh, which a 2 um
+switch could not hold: bh fell to -0.34 V with the switch's gate near vdd. Fix: XMbh 16 um, its
+gate driven to vdd - Vth through an NMOS (1.5 to 1.6 V at ff_hot); bh now dips 0.09 V at most.
+
+## sar10_smp: deep n-well on vdd_sw stopped the converter in sleep
+smp_stress at ff_hot with the well diodes on the cell's vdd (vdd_sw): "Timestep too small" at
+0.34 us, while pd was high. Cause: both ends of the pw2dn diode float in
+sleep (bb and the collapsed rail). The cell has no port on the always-on vdd. Fix: the deep n-well
+on bt with the PMOS wells (bt >= bb always).
+
+## sar10_smp: the kit's pw2dn model slowed tracking tenfold
+smp_track at ss_cold did not finish within signoff's 30 minutes, twice (9 minutes before the
+change). Cause: the kit's pw2dn diode between bb and bt
+made ngspice take 5 to 10 times more steps while tracking (scratch runs to 7.2 us: 2,900 points in
+the S of frame 2 with it, 290 without; the ps2dn diode alone adds none). Fix: the p-well junction,
+which lies across Cb, stands as its capacitance (8 fF) until the cell is drawn; ps2dn stays a kit
+diode.
+
+## sar10_smp: Mb6 to bb lost to Mb5 at ss_cold
+Scratch smp_track run at ss_cold: the gate stayed at 0.13 V through the second S. Cause: with Mb6
+pulling pg to bb, and bb released as pg fell, Mb5's current lifted bb to 0.75 V and Mb6 lost its
+drive, so Mb8 never turned on. Fix: Mb6 pulls pg to bh, which Ch holds.
+
+## sar10_smp: the converter's offset rose 7 LSB with the stress fix
+convert at ff_hot with the fixed sampler: offset 23.23 LSB, full_scale_v 1.0407, code_error_lsb
+0.6472; the same tree with the sampler before the fix: 16.15 LSB, 1.0481, 0.4728 (both `signoff
+sim ... convert --corner ff_hot`, control event-driven). Every code moved by +7. The sampled
+difference top - topr in C0 is the same within 0.06 mV (0.1 LSB) in a scratch run of the sampler
+alone with the comparator not clocked, so the shift comes with the comparator's decisions. Likely
+cause, not shown by a run: bh now sits behind a 16 um switch, so top shows Ch to the comparator's
+kickback at full weight where the 2 um switch let bh follow part of it, and topr's 16.5 units no
+longer balance it. Not mended: the designed offset of about +16 LSB is now about +23 LSB, which
+still puts 0.0 V above code 0 and costs full scale 7 mV; full_scale_input stays met at every
+corner. Rebalancing topr (about -4 LSB a unit at tt) or the 15 fF offset capacitor would bring
+it back, checked at every corner.
+
+## wake at tt with the control as kit cells timed out in a full sign-off run
+`.ci/run` on a copy of the work tree (8 cores, about 12 runs at once): the wake bench at tt,
+whose control is the kit cells at transistor level, had not finished after the bench's 45
+minutes; its ngspice had 28 minutes of CPU at 40 minutes of wall time. Cause: a 45 us
+whole-converter run with the control's 1,540 MOSFETs takes about 30 CPU-minutes, and the
+machine was oversubscribed (the drawn blocks' configurations ran two jobs each beside the
+converter's eight). Fix: the deck is as long as its row needs (the wake's frame and two more,
+35 us), the bench's limit is 90 minutes and the drawn blocks run one job each.
