@@ -18,9 +18,14 @@ control has its own self-checking bench around the model and goes through the st
 OpenROAD flow (flow/). The datasheet is doc/datasheet.md.
 
 The transistor benches simulate the control as Yosys maps rtl/sar10_ctrl.sv onto
-sky130_fd_sc_hd (rtl/synth.tcl, build/sar10_ctrl.spice); the OpenROAD flow synthesises the
-same RTL with its own Yosys script for placement and routing, and the logic bench and the
-model run the RTL itself in Icarus.
+sky130_fd_sc_hd (rtl/synth.tcl, build/sar10_ctrl.spice), in one of two views. In wake at tt,
+active_power and pd_current every kit cell is at transistor level. In the other
+whole-converter benches the same netlist runs as ngspice's event-driven XSPICE gates, each
+cell's function taken from the kit's Liberty, while every output port of the control is
+still driven by a kit cell at transistor level (rtl/to_xspice.py, build/sar10_ctrl_evt.spice
+and build/sar10_evt.spice); the analog blocks are transistors either way. The OpenROAD flow
+synthesises the same RTL with its own Yosys script for placement and routing, and the logic
+bench and the model run the RTL itself in Icarus.
 
 ## 1. Block diagram
 
@@ -54,10 +59,10 @@ The figure below shows the blocks and the signals between them.
 | sar10_pwr | cells/sar10_pwr.spice | long-channel PMOS header to vdd_sw, always-on pd buffer, output clamps, rst_n held until the rail is up |
 | sar10_bias | cells/sar10_bias.spice | NMOS mirror from the ibias pin, path opened in sleep |
 | sar10_refbuf | cells/sar10_refbuf.spice | two-stage Miller op-amp with poly nulling resistor as vrp follower; vcm from a poly divider through a flipped voltage follower with an NMOS source follower for the sourcing half, biased by a replica diode on the divider tap |
-| sar10_smp | cells/sar10_smp.spice | bootstrapped NMOS input switch, Ch (9 units), Cc (12 units), topr side of 16.5 units (balances the comparator's kickback) with a 15 fF designed offset of about +16 LSB, vcm and bottom-plate switches |
+| sar10_smp | cells/sar10_smp.spice | bootstrapped NMOS input switch whose gate is boosted from the hold node bh, in a p-well on Cb's bottom plate inside a deep n-well, so that no terminal pair sees more than the supply; Ch (9 units), Cc (12 units), topr side of 16.5 units (balances the comparator's kickback) with a 15 fF designed offset capacitor, vcm and bottom-plate switches |
 | sar10_dac | cells/sar10_dac.spice, layout/sar10_dac.tcl | C-2C ladder with scaled top stages, two CMOS transmission gates a driver with local non-overlapping gate signals, node reset switches; the plate parasitic is compensated by a metal-2 shield under the bridge plates split between vdac and vss (schematic estimate typed out by cells/gen_sar10_dac.py; drawn and extracted in layout) |
 | sar10_comp | cells/sar10_comp.spice, layout/sar10_comp.tcl | double-tail latched comparator with NMOS (64 um) and PMOS (320 um, well on vdd) input pairs, sized for offset, and an SR latch |
-| sar10_ctrl | rtl/sar10_ctrl.sv | frame S, C0 to C10, N flip-flops with OR-gate memorisation, start-up count, eoc; the comparator is clocked in every cycle but S while enabled |
+| sar10_ctrl | rtl/sar10_ctrl.sv | frame S, C0 to C10, N flip-flops with OR-gate memorisation, start-up count, eoc; the comparator is clocked in every cycle but S while enabled; event-driven view by rtl/to_xspice.py |
 | sar10 | top/sar10.spice | the blocks wired, with the synthesised logic netlist |
 
 A conversion takes 12 cycles of the 1.2 MHz clock. The sampling instant is the falling
