@@ -18,6 +18,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from results_table import control_view
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -57,8 +59,8 @@ the limit, the figure at each corner (the range over mismatch samples or swept p
 there are several), which subcircuits the bench took from their extracted layout, and the
 status. The rows sndr and sndr_stretch come from the real-number model with that corner's
 block-run parameters, model_ladder_dnl from the model with the extracted ladder's weights and
-an ideal front end; model_agreement compares the model with the transistor converter; the
-logic rows come from the control's own bench and flow; every other row is a transistor-level
+an ideal front end (code density on a ramp of 16 samples a code, so it resolves 1/16 LSB);
+model_agreement compares the model with the transistor converter; the logic rows come from the control's own bench and flow; every other row is a transistor-level
 simulation, and the Netlist column says how its whole-converter decks ran the control (kit
 cells at transistor level, or event-driven with every output port driven by a kit cell).
 Printed by doc/results_table.py.
@@ -68,11 +70,15 @@ Printed by doc/results_table.py.
 
 def wake(signoff, found, run):
     figures = ", ".join(f"{c} {found['wake_to_valid_sample'][c][0]:.2f} us" for c in CORNERS)
-    codes = ", ".join(f"{c} {printed(signoff, 'wake', c, 'post.log')['first_code_us']:.2f} us" for c in CORNERS)
+    codes = ", ".join(f"{c} {printed(signoff, 'wake', c)['first_code_us']:.2f} us" for c in CORNERS)
+    # how the run's decks held the control, corner by corner, as the results table prints it
+    view = control_view(Path(signoff) / "sar10", "wake")
+    if not view.startswith("; control "):
+        raise ValueError(f"{signoff}: the wake runs name no view of the control")
     return (f"From pd falling to the sampling edge of the first conversion within 1 LSB of steady "
-            f"state, whole converter at transistor level with the control event-driven ({run}): "
-            f"{figures}; limit 5 us, stretch 2 us. That conversion's code is presented with eoc one "
-            f"frame later, from pd falling (same runs): {codes}.")
+            f"state, whole converter at transistor level (control: {view[len('; control '):]}; {run}): "
+            f"{figures}; limit 5 us, stretch 2 us. That conversion's code is presented with eoc at the "
+            f"end of its frame, from pd falling (same runs): {codes}.")
 
 
 def model(signoff, run):
@@ -108,7 +114,9 @@ def model(signoff, run):
               f"the model {agree['model_conversions_per_s']:.3g}, a ratio of {agree['speed_ratio']:.3g}."]
     records = (ROOT / "runs/model_runs.md").read_text().split("\n", 2)[2]
     lines += ["", "Full ramps and long spectra from the model, outside CI (runs/model_runs.md, "
-              "`make model-runs`):", "", records.strip(), "",
+              "`make model-runs`). These records were made before the sampler's boost was taken from "
+              "the hold node, so their block runs are of the earlier sampler, and they have not been "
+              "made again on the current one:", "", records.strip(), "",
               "DNL and INL (code density) and the spectrum of the nominal circuit at tt, from the same "
               "records (doc/plot_model.py):", "", "![model DNL and INL](model_linearity.png)", "",
               "![model spectrum](model_spectrum.png)"]

@@ -104,8 +104,8 @@ item stands in the pending list of the sign-off configuration.
      - Terms referred to vin through the summing node, comparator 0.2 LSB
        (0.15 for the stretch), distortion 0.2, buffer 0.04.
      - model_sndr at each corner from .noise estimates (rows sndr and
-       sndr_stretch, every sign-off run: 60.07, 60.26 and 59.58 dB at tt,
-       ss_cold and ff_hot in the CI run of 466ae17, comparator 0.06 to 0.11
+       sndr_stretch, every sign-off run: 60.03, 60.26 and 59.56 dB at tt,
+       ss_cold and ff_hot in the CI run of 59908a9, comparator 0.06 to 0.11
        LSB rms and sampler 0.10 to 0.14 LSB rms at vin), and model runs with
        the MSB step at 0.1 and 1.9 LSB in runs/model_runs.md (make
        model-runs).
@@ -353,3 +353,10 @@ failing case, severity, fix and the test or run that covers it.
      - Both figures stated, each with its run; the wake bench prints the
        time of the first valid code (first_code_us).
      - wake at every corner.
+   * - Stale documents
+     - Datasheet and README printed a run preceding the sampler's boost
+       change: offset +18.4 LSB at tt (+22.1 now), agreement codes 37 to 953
+       (41 to 956 now).
+     - documents
+     - Reprinted from one run.
+     - The CI run of 59908a9.

@@ -1,12 +1,14 @@
 # sar10: 10-bit, 100 kS/s C-2C SAR ADC on SKY130
 
 sar10 is a 10-bit, 100 kS/s successive-approximation ADC for a wearable vital-signs
-patch. It sleeps at a few nA behind a power-down header and gives a valid code within
-4 us of wake. Its DAC is a voltage-mode C-2C bridge ladder of unit and double-unit
-cap_mim_m3_1 capacitors, untrimmed, which drives a charge-summing sampler with
-bottom-plate sampling, so every final comparator decision is taken near vcm. Every
-analog block is hand-written SPICE on the sky130 kit's devices, and the conversion
-control is synthesisable SystemVerilog mapped onto sky130_fd_sc_hd cells.
+patch. It sleeps at a few nA behind a power-down header, takes its first valid sample
+3.66 us after wake and presents that code with eoc 9.6 us later, at the end of the
+conversion's frame, 13.25 us after wake (the wake bench in the run of section 2). Its DAC
+is a voltage-mode C-2C bridge ladder of unit and double-unit cap_mim_m3_1 capacitors,
+untrimmed, which drives a charge-summing sampler with bottom-plate sampling, so every
+final comparator decision is taken near vcm. Every analog block is hand-written SPICE on
+the sky130 kit's devices, and the conversion control is synthesisable SystemVerilog mapped
+onto sky130_fd_sc_hd cells.
 
 The whole converter runs at transistor level. The C-2C ladder with its drivers and node
 resets (sar10_dac) and the comparator (sar10_comp) are drawn in Magic from the kit's device
@@ -76,8 +78,9 @@ gate lifts topr as the hold phase begins, so that a 0.0 V input converts above c
 every corner and with the comparator's mismatch.
 
 The plot below shows one conversion at tt from the convert run of `make test` in the CI
-run of 2026-12-25 on commit 0ef69be (ladder and comparator extracted, the other blocks
-schematic; vin = 0.706 V, code 692). Its generator is doc/plot_convert.py.
+run of 2026-12-26 on commit 59908a9 (ladder and comparator extracted, the other blocks
+schematic, the control event-driven; vin = 0.706 V, code 695). Its generator is
+doc/plot_convert.py.
 
 ![Conversion at tt](doc/convert_tt.png)
 
@@ -85,14 +88,17 @@ schematic; vin = 0.706 V, code 692). Its generator is doc/plot_convert.py.
 
 The table below gives every row of the three sign-off configurations with its figure at
 each corner. It was printed by doc/results_table.py from the sign-off runs of `make test`
-in the CI run of 2026-12-25 on commit 466ae17 (`.ci/run` on a clean clone). Wherever a
+in the CI run of 2026-12-26 on commit 59908a9 (`.ci/run` on a clean clone). Wherever a
 bench uses them, the ladder (sar10_dac) and the comparator (sar10_comp) are simulated from
 their extracted layouts (capacitance only), and the other blocks from their schematics with
 estimated wire loads; the Netlist column names the extracted subcircuits of each row's
 bench, and "rest schematic" covers the other blocks, the logic netlist and any kit cell that
-loads an output. The rows sndr and sndr_stretch come from the real-number model with each
-corner's block-run parameters, model_agreement compares the model with the transistor
-converter, and the logic rows come from the control's own bench (RTL in Icarus) and flow
+loads an output; for a whole-converter bench it also says how the control ran (kit cells at
+transistor level, or event-driven). The rows sndr and sndr_stretch come from the real-number
+model with each corner's block-run parameters, model_ladder_dnl from the model with the
+extracted ladder's weights and an ideal front end (a ramp of 16 samples a code, so it
+resolves 1/16 LSB), model_agreement compares the model with the transistor converter, and
+the logic rows come from the control's own bench (RTL in Icarus) and flow
 (OpenROAD); every other row is a transistor-level simulation. Every row is met and all
 three configurations end in SIGNOFF PASS; the stretch rows gate nothing (sndr_stretch met,
 wake_stretch missed, section 5). The corners are tt (1.8 V, 25 C), ss_cold
@@ -102,46 +108,48 @@ bench's swept points (comp_decision_1mV over vcm 0 to 1.0 V, pd_current over vin
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| sar10 | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8833 to 1.068 | 0.8774 to 1.06 | 0.8827 to 1.061 | extracted | pass |
+| sar10 | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8789 to 1.061 | 0.8778 to 1.061 | 0.8834 to 1.065 | extracted | pass |
 | sar10 | refbuf_phase_margin | >= 55 deg | 74.25 | 80.44 | 68.64 | extracted sar10_dac; rest schematic | pass |
-| sar10 | wake_to_valid_sample | <= 5 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | comp_decision_1mV | <= 50 ns |  | 3.928 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
-| sar10 | pd_current | <= 200 nA |  |  | 2.941 | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | active_power | <= 200 uW | 148.8 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | sndr | >= 54 dB | 60.07 | 60.26 | 59.58 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | model_agreement | <= 1 LSB | 1 |  |  | model against transistors on: extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | convert_typical | <= 1.5 LSB | 0.5646 |  |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | convert_corners | <= 1.5 LSB | 0.5646 | 0.4666 | 0.4052 | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | wake_to_valid_sample | <= 5 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic; control kit cells at tt, event-driven at ss_cold, ff_hot | pass |
+| sar10 | comp_decision_1mV | <= 50 ns |  | 3.929 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
+| sar10 | pd_current | <= 200 nA |  |  | 2.697 | extracted sar10_comp, sar10_dac; rest schematic; control kit cells | pass |
+| sar10 | active_power | <= 200 uW | 149 |  |  | extracted sar10_comp, sar10_dac; rest schematic; control kit cells | pass |
+| sar10 | sndr | >= 54 dB | 60.03 | 60.26 | 59.56 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | model_agreement | <= 1 LSB | 1 |  |  | model against transistors on: extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
+| sar10 | convert_typical | <= 1.5 LSB | 0.4713 |  |  | extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
+| sar10 | convert_corners | <= 1.5 LSB | 0.4713 | 0.4666 | 0.6472 | extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
 | sar10 | logic_bench_failures | <= 0 | 0 |  |  | RTL of the control in Icarus, around the model | pass |
 | sar10 | logic_reset_unknowns | <= 0 | 0 |  |  | RTL of the control in Icarus, around the model | pass |
 | sar10 | logic_route_violations | <= 0 | 0 |  |  | the control through the OpenROAD flow | pass |
 | sar10 | logic_slack_slow | >= 0 ns | 0.3274 |  |  | the control through the OpenROAD flow | pass |
 | sar10 | logic_slack_fast | >= 0 ns | 0.1919 |  |  | the control through the OpenROAD flow | pass |
-| sar10 | full_scale_input | >= 1.01 V | 1.054 | 1.061 | 1.048 | extracted sar10_comp, sar10_dac; rest schematic | pass |
-| sar10 | smp_track | <= 0.25 LSB |  | 0.1539 |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
+| sar10 | full_scale_input | >= 1.01 V | 1.051 | 1.06 | 1.041 | extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
+| sar10 | smp_track | <= 0.25 LSB |  | 0.1714 |  | extracted sar10_comp, sar10_dac; rest schematic | pass |
 | sar10 | refbuf_settle | <= 0.25 LSB |  | 0.000461 |  | extracted sar10_dac; rest schematic | pass |
 | sar10 | bias_settle | <= 1000 ns | 243.8 | 443.3 | 209.3 | schematic | pass |
+| sar10 | smp_stress | <= 1.98 V |  |  | 1.979 | extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
+| sar10 | enable_idle | <= 1 LSB |  |  | 0 | extracted sar10_comp, sar10_dac; rest schematic; control event-driven | pass |
 | sar10 | comp_offset | <= 4.5 mV | 0.2197 to 2.808 | 0.4248 to 2.271 | 0.05371 to 3.696 | extracted sar10_comp; rest schematic | pass |
 | sar10 | comp_offset_cm | <= 1 mV | 0.01953 to 0.8789 | 0.01953 to 0.7715 | 0.009766 to 0.9668 | extracted sar10_comp; rest schematic | pass |
-| sar10 | sndr_stretch (stretch) | >= 58 dB | 60.07 | 60.26 | 59.58 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | met (stretch, gates nothing) |
-| sar10 | wake_stretch (stretch) | <= 2 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic | missed (stretch, gates nothing) |
-| sar10_dac | ladder_step_511_512 | 0.1 to 1.9 LSB | 0.8833 to 1.068 | 0.8774 to 1.06 | 0.8827 to 1.061 | extracted | pass |
-| sar10_comp | comp_decision_1mV | <= 50 ns |  | 3.929 to 7.758 |  | extracted sar10_comp; rest schematic | pass |
+| sar10 | sndr_stretch (stretch) | >= 58 dB | 60.03 | 60.26 | 59.56 | model, from block runs on: extracted sar10_comp, sar10_dac; rest schematic | met (stretch, gates nothing) |
+| sar10 | wake_stretch (stretch) | <= 2 us | 3.66 | 3.66 | 3.66 | extracted sar10_comp, sar10_dac; rest schematic; control kit cells at tt, event-driven at ss_cold, ff_hot | missed (stretch, gates nothing) |
+| sar10_dac | model_ladder_dnl | <= 0.5 LSB | 0 | 0 | 0 | model, from block runs on: extracted | pass |
+| sar10_comp | comp_decision_1mV | <= 50 ns |  | 3.93 to 7.76 |  | extracted sar10_comp; rest schematic | pass |
 | sar10_comp | comp_errors | <= 0 | 0 | 0 | 0 | extracted sar10_comp; rest schematic | pass |
 
-Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2; the converter at least 221,191 um2 (section 3).
+Areas from the same runs: sar10_dac 196,906.6 um2, sar10_comp 3,872.5 um2; the converter at least 221,321 um2 (section 3).
 
 The convert rows judge the worst distance of a code from the least-squares line through
-the 8 held inputs (0.02 to 0.98 V). The same runs give the converter's offset, +18.4, +19.4
-and +15.9 LSB at tt, ss_cold and ff_hot (the designed +16 LSB and its own +2 to +3.5 LSB),
-and its gain, 953.8, 947.0 and 961.7 codes per volt. With 0.0 and 1.0 V among the inputs at
-ff_hot (runs/convert_sample.md, `make convert-sample`), 0.0 V converts to code 15, and to
-17 on the comparator's largest-offset mismatch sample, with line errors of 0.65 and 0.68 LSB.
-In pd_current every logic cell is behind the header, so the Liberty leakage term is zero.
+the 8 held inputs (0.02 to 0.98 V). The same runs give the converter's offset, +22.1, +20.4
+and +23.2 LSB at tt, ss_cold and ff_hot: the designed +16 LSB of the offset capacitor and,
+measured beyond it, +6.1, +4.4 and +7.2 LSB; and its gain, 953.3, 947.0 and 961.7 codes per
+volt. In pd_current every logic cell is behind the header, so the Liberty leakage term is zero.
 The reference buffer's unity-gain frequency at the heaviest ladder code is 8.42, 8.29 and
 8.52 MHz at tt, ss_cold and ff_hot (refbuf_loop). Each block's shortest bench at the
 crossings of the specification's ranges (ss at 1.98 V and -20 C, ff at 1.62 V and 85 C,
-passives against transistors) meets its rows there (runs/crossings.md, `make crossings`).
+passives against transistors) met its rows there on the sampler as it stood before its
+boost was taken from the hold node (runs/crossings.md, `make crossings`); that run has not
+been repeated on the current sampler.
 
 ## 3. Layout
 
@@ -159,10 +167,11 @@ figures those runs print (CELL.area_um2).
 
 The reference buffer, the sampler, the bias and the power switch are not drawn. The
 converter's area below, printed by doc/area.py from the sign-off runs of the CI run of
-466ae17, adds the drawn blocks' figures, the routed logic's core area from the OpenROAD flow
+59908a9, adds the drawn blocks' figures, the routed logic's core area from the OpenROAD flow
 (logic_flow) and the device
 area of each undrawn block read from its schematic (W x L of each transistor finger, MIM
-capacitor and poly resistor), which leaves out spacing, wells and wiring. Its total is
+capacitor and poly resistor; a kit well diode adds none), which leaves out spacing, wells
+and wiring. Its total is
 therefore a lower bound until those blocks are drawn.
 
 | Block | Area (um2) | Source |
@@ -171,10 +180,10 @@ therefore a lower bound until those blocks are drawn.
 | sar10_comp | 3,872.5 | drawn: sar10_comp.area_um2 of its sign-off run (build/signoff/sar10_comp/report.json) |
 | sar10_ctrl | 4,057.6 | logic: core area of the routed block, OpenROAD flow (build/signoff/sar10/spec/logic_flow/tt/command.log) |
 | sar10_refbuf | 9,962.1 | not drawn: device area of its 42 devices (schematic); a lower bound |
-| sar10_smp | 3,859.4 | not drawn: device area of its 62 devices (schematic); a lower bound |
+| sar10_smp | 3,989.7 | not drawn: device area of its 70 devices and 1 well diode of no area (schematic); a lower bound |
 | sar10_bias | 6.2 | not drawn: device area of its 5 devices (schematic); a lower bound |
 | sar10_pwr | 2,526.2 | not drawn: device area of its 46 devices (schematic); a lower bound |
-| converter, at least | 221,190.6 | sum of the rows above; a lower bound while blocks are not drawn |
+| converter, at least | 221,320.9 | sum of the rows above; a lower bound while blocks are not drawn |
 
 The plots are made by doc/plot_layout.py from the built GDS.
 
@@ -193,17 +202,16 @@ make test    # build everything, pytest, signoff run on every configuration, pri
 
 `.ci/run` installs make, numpy, scipy and pytest, checks the tools and calls `make test`. The sign-off runs the
 configurations signoff/sar10.toml (the converter), signoff/sar10_dac.toml and
-signoff/sar10_comp.toml (the drawn blocks) side by side, the drawn blocks' at nice 5. A
-whole-converter convert run with the extracted ladder and comparator takes 37 to 48 minutes
-of one thread, and these runs are the longest path; the agreement bench runs the same eight
-inputs again in two decks side by side, and the model's block runs add about 7 minutes of
-one thread at each corner. `.ci/run` on a clean clone of 466ae17 took 63.7 minutes on this
-machine's 8 cores (2026-12-25; a model-runs job at nice 19 shared the machine for part of
-it): the spec checks took 55.3 minutes and the planted faults 8.2 minutes after them. A
-second run, on 241a820 with the machine otherwise idle, took 65.6 minutes (spec 57.2,
-faults 8.3), every configuration again SIGNOFF PASS. This
-is over the 30 minutes that CI aims at and over the 60 minutes that the drawn-core step set
-as its bound (listed in signoff/pending as ci_time).
+signoff/sar10_comp.toml (the drawn blocks) side by side, the drawn blocks' at nice 5 and
+one run at a time. The whole-converter runs are the longest path; in the run below the
+agreement bench's transistor converter, its control event-driven, took 108 CPU-seconds a
+conversion (0.00926 conversions a second). `.ci/run` on a clean clone of 59908a9 took 33.9
+minutes on this machine's 8 cores and 262 CPU-minutes (user 15,605 s, system 124 s;
+2026-12-26, the machine otherwise idle), every configuration SIGNOFF PASS: signoff printed
+2,003 s for the converter's spec checks and 2 s for its planted fault, and beside them 700 s
+of DRC, 1,161 s of spec checks and 494 s of planted faults for the drawn ladder. This is
+within the 35 minutes of the sign-off budget on 8 cores, over its 200 CPU-minutes and over
+the 30 minutes that CI aims at (listed in signoff/pending as ci_time).
 
 Longer runs, outside CI, each writing a record under runs/:
 

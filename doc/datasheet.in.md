@@ -8,10 +8,11 @@ estimate from .noise (ngspice has no periodic noise analysis), and is marked so.
 
 sar10 is a 10-bit successive-approximation ADC for a wearable vital-signs patch. It converts
 one single-ended input from 0 to about 1.05 V at 100 kS/s from a 1.2 MHz clock, sleeps
-behind a power-down header, and takes its first valid sample within 5 us of wake, whose code
-is presented one frame later (section 5). Its DAC is a voltage-mode C-2C bridge ladder of unit and double-unit cap_mim_m3_1 capacitors, switched
-between the buffered reference and ground by CMOS transmission-gate drivers, untrimmed. The
-ladder output and the held input meet on a charge-summing node reset to vcm at the sampling
+behind a power-down header, takes its first valid sample within 5 us of wake and presents
+that code at the end of the conversion's frame (section 5). Its DAC is a voltage-mode C-2C
+bridge ladder of unit and double-unit cap_mim_m3_1 capacitors, switched between the
+buffered reference and ground by CMOS transmission-gate drivers, untrimmed. The ladder
+output and the held input meet on a charge-summing node reset to vcm at the sampling
 instant (bottom-plate sampling), so each final comparator decision is taken near vcm.
 
 Blocks: sar10_pwr (power-down header, always-on pd buffer, output clamps, logic reset),
@@ -77,7 +78,8 @@ Sign-off corners: tt (typical, 1.8 V, 25 C), ss_cold (slow, 1.62 V, -20 C, resis
 capacitors high) and ff_hot (fast, 1.98 V, 85 C, resistors and capacitors low). The
 crossings of these ranges (slow at 1.98 V and -20 C, fast at 1.62 V and 85 C, passives
 against transistors) were each run once with every block's shortest bench
-(runs/crossings.md).
+(runs/crossings.md), on the sampler as it stood before its boost was taken from the hold
+node; they have not been run on the current sampler.
 
 @ELECTRICAL@
 
@@ -111,8 +113,8 @@ the ladder's weights at the comparator and the input transfer from a front-end r
 analog blocks with the logic's signals from bench sources (extracted ladder and comparator),
 the comparator's offset from the comp_offset method and, from threshold frames of the same
 front end, where its decision turns on the summing nodes (its kickback on the unequal top and
-topr moves it by -0.9 to +1.8 mV), the comparator's and the sampler's
-noise from .noise (estimates), and the reference buffer's settling from the refbuf_settle
+topr moves it; the first table below gives the figure at each corner), the comparator's and
+the sampler's noise from .noise (estimates), and the reference buffer's settling from the refbuf_settle
 method. The model and the transistor converter are compared on the convert bench's eight
 held inputs at tt (row model_agreement).
 

@@ -289,7 +289,8 @@ make model-runs (4 mismatch samples a corner): ff_hot sample 4 stopped in the th
 frames, "frame 0 does not turn once from keep to drop: q all 0": on that sample the decision
 turns below the frames' lowest trial (about -2.8 mV at tt's LSB), the comparator's own offset
 on the sample added to the -0.89 mV that the kickback gives at ff_hot. The nominal runs of
-CI are not affected (+0.88, +1.81 and -0.89 mV at tt, ss_cold and ff_hot in the run of 466ae17). Not yet mended:
+CI are not affected (the CI run of 59908a9 turns at +2.23, +2.27 and +2.19 mV at tt, ss_cold and
+ff_hot; the -0.89 mV above is of the sampler before its boost was taken from the hold node). Not yet mended:
 the frames could be centred on the comp_offset figure, which is known before they run. The
 sample stays a listed miss in runs/model_runs.md and signoff/pending (model_threshold_range).
 
