@@ -73,10 +73,10 @@ def wake(signoff, found, run):
     codes = ", ".join(f"{c} {printed(signoff, 'wake', c)['first_code_us']:.2f} us" for c in CORNERS)
     # how the run's decks held the control, corner by corner, as the results table prints it
     view = control_view(Path(signoff) / "sar10", "wake")
-    if not view.startswith("; control "):
+    if not view:
         raise ValueError(f"{signoff}: the wake runs name no view of the control")
     return (f"From pd falling to the sampling edge of the first conversion within 1 LSB of steady "
-            f"state, whole converter at transistor level (control: {view[len('; control '):]}; {run}): "
+            f"state, whole converter at transistor level (control: {view}; {run}): "
             f"{figures}; limit 5 us, stretch 2 us. That conversion's code is presented with eoc at the "
             f"end of its frame, from pd falling (same runs): {codes}.")
 

@@ -81,7 +81,8 @@ def netlist_of(folder, bench, drawn):
 
 def control_view(folder, bench):
     """How the whole-converter decks of a bench ran the control, corner by corner: kit
-    cells (sar10) or event-driven (sar10_evt), read from each run's Xdut line."""
+    cells (sar10) or event-driven (sar10_evt), read from each run's Xdut line; empty
+    where no deck instantiates the converter."""
     views = {}
     for run in sorted((folder / "spec" / bench).glob("*")):
         for deck in run.rglob("*.sp"):
@@ -93,9 +94,9 @@ def control_view(folder, bench):
         return ""
     names = {"sar10": "kit cells", "sar10_evt": "event-driven"}
     if len(views) == 1:
-        return f"; control {names[next(iter(views))]}"
-    return "; control " + ", ".join(f"{names[view]} at {', '.join(sorted(corners, key=CORNERS.index))}"
-                                    for view, corners in sorted(views.items()))
+        return names[next(iter(views))]
+    return ", ".join(f"{names[view]} at {', '.join(sorted(corners, key=CORNERS.index))}"
+                     for view, corners in sorted(views.items()))
 
 
 def figure(values):
@@ -129,9 +130,10 @@ def table(folder, names):
             bench = row["figure"].split(".")[0]
             if bench not in netlists:
                 source = SOURCE.get(bench, "")
+                view = control_view(folder / name, bench)
                 netlists[bench] = (source if source and not source.endswith(": ")
                                    else source + netlist_of(folder / name, bench, drawn)) \
-                    + control_view(folder / name, bench)
+                    + (f"; control {view}" if view else "")
             found = values.get(row["name"], {})
             cells = [figure(found[c]) if c in found else "" for c in CORNERS]
             label = f"{row['name']} (stretch)" if row.get("stretch", False) else row["name"]
