@@ -73,9 +73,11 @@ that ends S, and each later rising edge takes the comparator's decision. The cod
 presented on d[9:0] with eoc high for one cycle. A frame that has started always
 finishes, even if en falls during it. The full-scale input is G * vrp * Cc / Ch, where G
 is the ladder's output gain into the sampler (0.853 at tt on the extracted ladder, from
-ladder_step), less a designed offset of about +16 LSB: a 15 fF capacitor from the hold
-gate lifts topr as the hold phase begins, so that a 0.0 V input converts above code 0 at
-every corner and with the comparator's mismatch.
+ladder_step in the run of section 2), less a designed offset of about +16 LSB: a 15 fF
+capacitor from the hold gate lifts topr as the hold phase begins, so that a 0.0 V input
+converts above code 0 at every corner and with the comparator's mismatch (shown by
+runs/convert_sample.md on the sampler before its boost was taken from the hold node; not
+repeated on the current one).
 
 The plot below shows one conversion at tt from the convert run of `make test` in the CI
 run of 2026-12-26 on commit 59908a9 (ladder and comparator extracted, the other blocks
